@@ -1,0 +1,23 @@
+FAGRE startup: 10 us supply ramp
+.include $ROOT/spice/channel.spice
+
+* the fixture with a ramped supply
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias_source vdd ibias 10u
+rbias_shunt vdd ibias 100meg
+vref_source vref_source 0 0.6
+rref vref_source vref 1k
+xdut vdd 0 in out reset ibias vref channel
+cdet in 0 4p
+ileak 0 in 3n
+cload out 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran 50n 800u 0 200n uic
+wrdata startup.txt v(out) v(reset)
+.endc
+.end

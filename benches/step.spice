@@ -1,0 +1,16 @@
+FAGRE step: 5 MeV rise time and overshoot
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/fixture.spice
+
+* 5 MeV, 221 fC in 5 ns
+icharge 0 in pulse(0 44.26u 1u 1n 1n 4n 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran 0.2n 2u 0 0.2n
+wrdata step.txt v(out)
+.endc
+.end

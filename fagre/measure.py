@@ -1,0 +1,134 @@
+"""Waveform measurements behind the FAGRE testbench figures."""
+
+import math
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+MEV_CHARGE = 44.26e-15
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _arrays(*columns):
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    length = len(arrays[0])
+    if length < 2 or any(len(array) != length for array in arrays):
+        raise MeasurementError("waveform columns are empty or of unequal length")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasurementError("waveform holds a non-finite value")
+    return arrays
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level in one direction, by linear interpolation."""
+    time, value = _arrays(time, value)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def crrc(time, value, tau, step=None):
+    """CR-RC shaper output on a uniform grid, exact for a piecewise-linear input."""
+    time, value = _arrays(time, value)
+    if step is None:
+        step = tau / 200
+    grid = np.arange(time[0], time[-1], step)
+    sampled = np.interp(grid, time, value)
+    decay = math.exp(-step / tau)
+
+    def lowpass(signal):
+        out = np.empty_like(signal)
+        out[0] = signal[0]
+        for n in range(len(signal) - 1):
+            slope = (signal[n + 1] - signal[n]) / step
+            out[n + 1] = signal[n] + slope * (step - tau) + (out[n] - signal[n] + slope * tau) * decay
+        return out
+
+    highpass = sampled - lowpass(sampled)
+    return grid, lowpass(highpass)
+
+
+def crrc_noise_bandwidth(tau):
+    return 1.0 / (8.0 * tau)
+
+
+def enc_electrons(frequency, density, tau, shaped_peak_per_fc):
+    """ENC from an output noise density (V/sqrt(Hz)) weighted by an ideal CR-RC."""
+    frequency, density = _arrays(frequency, density)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must rise")
+    if shaped_peak_per_fc <= 0:
+        raise MeasurementError("shaped peak per fC must be positive")
+    omega_tau = 2 * math.pi * frequency * tau
+    weight = omega_tau ** 2 / (1 + omega_tau ** 2) ** 2
+    power = np.trapezoid(weight * density ** 2, frequency)
+    return math.sqrt(power) / shaped_peak_per_fc * 1e-15 / ELECTRON
+
+
+def best_fit_inl_pct(energies, amplitudes, full_scale):
+    """Largest residual from a least-squares line, as a share of the full-scale amplitude."""
+    energies, amplitudes = _arrays(energies, amplitudes)
+    if len(energies) < 3:
+        raise MeasurementError("a best-fit INL needs at least three points")
+    slope, offset = np.polyfit(energies, amplitudes, 1)
+    if slope <= 0:
+        raise MeasurementError("amplitude does not grow with energy")
+    residual = amplitudes - (slope * energies + offset)
+    return 100 * np.max(np.abs(residual)) / (slope * full_scale + offset)
+
+
+def reset_residual_pct(energies, durations):
+    """Largest residual of durations against a fitted line, in energy, as a share of each point's own energy."""
+    energies, durations = _arrays(energies, durations)
+    if len(energies) < 3:
+        raise MeasurementError("a reset line needs at least three points")
+    slope, offset = np.polyfit(energies, durations, 1)
+    if slope <= 0:
+        raise MeasurementError("reset duration does not grow with energy")
+    residual_energy = (durations - (slope * energies + offset)) / slope
+    return 100 * np.max(np.abs(residual_energy) / energies)
+
+
+def step_response(time, value, start, settle):
+    """Rise time (10 to 90%) and overshoot of a falling output step.
+
+    The amplitude is the baseline just before start minus the output at settle.
+    """
+    time, value = _arrays(time, value)
+    if not time[0] < start < settle <= time[-1]:
+        raise MeasurementError("start and settle times lie outside the waveform")
+    baseline = np.interp(start, time, value)
+    amplitude = baseline - np.interp(settle, time, value)
+    if amplitude <= 0:
+        raise MeasurementError("output did not fall")
+    window = (time >= start) & (time <= settle)
+    swing = baseline - value[window]
+    t10 = crossings(time[window], swing, 0.1 * amplitude, rising=True)
+    t90 = crossings(time[window], swing, 0.9 * amplitude, rising=True)
+    if len(t10) == 0 or len(t90) == 0:
+        raise MeasurementError("output never crossed 10% and 90% of its step")
+    overshoot = max(0.0, (swing.max() - amplitude) / amplitude * 100)
+    return t90[0] - t10[0], overshoot
+
+
+def settle_time(time, value, tolerance, idle=None):
+    """Last time the waveform lies outside tolerance of its final value (or idle is false)."""
+    time, value = _arrays(time, value)
+    bad = np.abs(value - value[-1]) > tolerance
+    if idle is not None:
+        idle = np.asarray(idle, dtype=bool)
+        if len(idle) != len(time):
+            raise MeasurementError("idle flags and waveform differ in length")
+        bad |= ~idle
+    if bad[-1]:
+        raise MeasurementError("waveform has not settled by the end of the run")
+    if not bad.any():
+        return time[0]
+    return time[np.nonzero(bad)[0][-1] + 1]

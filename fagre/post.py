@@ -1,0 +1,286 @@
+"""Figures of the FAGRE testbenches from the tables that each run writes.
+
+Run from the project root as ``python3 -m fagre.post BENCH``; the run folder is
+$SIGNOFF_DIR (or --folder) and the figures are printed as ``name = value``.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from fagre import measure
+from fagre.measure import MEV_CHARGE, ELECTRON, MeasurementError
+from fagre.waveform import read_table
+
+SHAPING_TIME = 1e-6
+LEAKAGE = 3e-9
+FULL_SCALE_MEV = 25
+LOWEST_LINEAR_OUT = 0.45
+LINEARITY_ENERGIES = ("0.5", "1", "2.5", "5", "10", "15", "20", "25")
+RESET_ENERGIES = ("30", "75", "125", "190", "250")
+CHANNEL_EVENTS = ((2e-6, 5), (6e-6, 100), (20e-6, 5), (26e-6, 250), (48e-6, 5))
+CHARGE_START = 1e-6
+PULSE_LENGTH = 6e-9
+AMPLITUDE_DELAY = 100e-9
+AMPLITUDE_TOLERANCE = 0.01
+
+
+def _path(folder, name):
+    return os.path.join(folder, name)
+
+
+def _logic_level(vdd):
+    return vdd / 2
+
+
+def _edges(time, reset, vdd, start=None, stop=None):
+    level = _logic_level(vdd)
+    rises = measure.crossings(time, reset, level, rising=True)
+    falls = measure.crossings(time, reset, level, rising=False)
+    if start is not None:
+        rises, falls = rises[rises >= start], falls[falls >= start]
+    if stop is not None:
+        rises, falls = rises[rises < stop], falls[falls < stop]
+    return rises, falls
+
+
+def noise(folder, vdd):
+    totals = {}
+    pattern = re.compile(r"^(\S+)\s*=\s*(\S+)$")
+    try:
+        with open(_path(folder, "noise_totals.txt")) as handle:
+            for line in handle:
+                match = pattern.match(line.strip())
+                if match:
+                    totals[match.group(1)] = float(match.group(2))
+    except OSError as error:
+        raise MeasurementError(f"no noise totals: {error}") from error
+    if "onoise_total" not in totals:
+        raise MeasurementError("noise totals lack onoise_total")
+
+    shaped = read_table(_path(folder, "shaped.txt"), ("time", "v(shaped)"))
+    time, value = shaped["time"], shaped["v(shaped)"]
+    baseline = np.interp(2e-6 - 10e-9, time, value)
+    peak = baseline - value[time > 2e-6].min()
+    if peak <= 0:
+        raise MeasurementError("the 1 fC step gave no shaped pulse")
+    per_electron = 1e-15 / ELECTRON / peak
+
+    enc = totals["onoise_total"] * per_electron
+    shot = math.e * math.sqrt(LEAKAGE * SHAPING_TIME / (4 * ELECTRON))
+    figures = {
+        "enc_e": enc,
+        "enc_with_detector_e": math.hypot(enc, shot),
+        "detector_shot_e": shot,
+        "shaped_peak_uv_per_fc": peak * 1e6,
+    }
+
+    device = re.compile(r"^onoise_total\.m\.xdut\.(\S+?)\.msky130_fd_pr__[a-z0-9_]+$")
+    contributions = {}
+    unreadable = 0
+    for name, value in totals.items():
+        match = device.match(name)
+        if not match:
+            continue
+        if not math.isfinite(value):
+            unreadable += 1
+            continue
+        key = re.sub(r"(xmf|xr3)[0-9a-z]+$", r"\1", match.group(1)).replace(".", "_")
+        contributions[key] = math.hypot(contributions.get(key, 0.0), value * per_electron)
+    for key, value in sorted(contributions.items(), key=lambda item: -item[1]):
+        if value >= 5:
+            figures[f"noise_{key}_e"] = value
+    figures["noise_devices_unreadable"] = unreadable
+    return figures
+
+
+def step(folder, vdd):
+    table = read_table(_path(folder, "step.txt"), ("time", "v(out)"))
+    rise, overshoot = measure.step_response(table["time"], table["v(out)"], CHARGE_START, CHARGE_START + 0.5e-6)
+    return {"rise_ns": rise * 1e9, "overshoot_pct": overshoot}
+
+
+def linearity(folder, vdd):
+    energies, amplitudes, resets = [], [], 0
+    for energy in LINEARITY_ENERGIES:
+        table = read_table(_path(folder, f"linearity_{energy}.txt"), ("time", "v(out)", "v(reset)"))
+        time, out = table["time"], table["v(out)"]
+        baseline = np.interp(CHARGE_START - 10e-9, time, out)
+        settled = np.interp(CHARGE_START + PULSE_LENGTH + AMPLITUDE_DELAY, time, out)
+        energies.append(float(energy))
+        amplitudes.append(baseline - settled)
+        if table["v(reset)"].max() > _logic_level(vdd):
+            resets += 1
+    figures = {"gain_mv_per_mev": 1e3 * np.polyfit(energies, amplitudes, 1)[0], "linear_resets": resets}
+    figures["inl_pct"] = 100.0 if resets else measure.best_fit_inl_pct(energies, amplitudes, FULL_SCALE_MEV)
+    return figures
+
+
+def _reset_event(table, vdd, start):
+    time, reset = table["time"], table["v(reset)"]
+    rises, falls = _edges(time, reset, vdd, start)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasurementError(f"expected one complete reset, saw {len(rises)} rising and {len(falls)} falling edges")
+    return rises[0], falls[0]
+
+
+def reset(folder, vdd):
+    durations, figures = [], {}
+    for energy in RESET_ENERGIES:
+        table = read_table(_path(folder, f"reset_{energy}.txt"), ("time", "v(out)", "v(reset)"))
+        rise, fall = _reset_event(table, vdd, CHARGE_START)
+        durations.append(fall - rise)
+        figures[f"duration_{energy}_us"] = (fall - rise) * 1e6
+        figures[f"trigger_delay_{energy}_ns"] = (rise - CHARGE_START) * 1e9
+        if energy in ("30", "75"):
+            current = [name for name in table if name.endswith("[id]")]
+            if len(current) != 1:
+                raise MeasurementError("the Mf current is missing from the reset table")
+            window = (table["time"] >= CHARGE_START) & (table["time"] <= rise)
+            charge = np.trapezoid(table[current[0]][window], table["time"][window])
+            figures[f"mf_charge_{energy}_fc"] = charge * 1e15
+        if energy == "250":
+            time, out = table["time"], table["v(out)"]
+            back = time[(time >= fall) & (out >= LOWEST_LINEAR_OUT)]
+            if len(back) == 0:
+                raise MeasurementError("out never came back into the linear range")
+            figures["recovery_us"] = (back[0] - CHARGE_START) * 1e6
+    figures["residual_pct"] = measure.reset_residual_pct([float(e) for e in RESET_ENERGIES], durations)
+    figures["mf_charge_fc"] = abs(figures["mf_charge_75_fc"] - figures["mf_charge_30_fc"])
+
+    ramp = read_table(_path(folder, "probe_ramp.txt"), ("time", "v(probe_out)", "v(probe_reset)", "v(probe_vbl)"))
+    rises, _ = _edges(ramp["time"], ramp["v(probe_reset)"], vdd)
+    if len(rises) == 0:
+        raise MeasurementError("the detector probe never triggered on the ramp")
+    trigger = np.interp(rises[0], ramp["time"], ramp["v(probe_out)"])
+    figures["trigger_offset_v"] = ramp["v(probe_vbl)"][0] - trigger
+    delays = {}
+    for case in ("small", "full"):
+        probe = read_table(_path(folder, f"probe_{case}.txt"), ("time", "v(probe_out)", "v(probe_reset)"))
+        crossing = measure.crossings(probe["time"], probe["v(probe_out)"], trigger, rising=False)
+        rises, _ = _edges(probe["time"], probe["v(probe_reset)"], vdd)
+        if len(crossing) == 0 or len(rises) == 0:
+            raise MeasurementError(f"the detector probe did not trigger at {case} overdrive")
+        delays[case] = (rises[0] - crossing[0]) * 1e9
+    figures["detector_delay_small_ns"] = delays["small"]
+    figures["detector_delay_full_ns"] = delays["full"]
+    figures["detector_delay_spread_ns"] = abs(delays["small"] - delays["full"])
+    return figures
+
+
+def shaped_amplitude(time, out, start):
+    """Height of a falling pulse after a 1 us CR-RC, from the shaped level just before it."""
+    window = (time >= start - 3 * SHAPING_TIME) & (time <= start + 5 * SHAPING_TIME)
+    grid, shaped = measure.crrc(time[window], out[window], SHAPING_TIME, step=2e-9)
+    baseline = np.interp(start - 5e-9, grid, shaped)
+    return baseline - shaped[grid >= start].min()
+
+
+def channel_errors(time, out, reset, vdd, events=CHANNEL_EVENTS):
+    """Errors of one channel run, with the reset durations of its over-range events."""
+    errors, durations, amplitudes, shaped = 0, {}, [], []
+    for index, (start, energy) in enumerate(events):
+        stop = events[index + 1][0] if index + 1 < len(events) else time[-1]
+        rises, falls = _edges(time, reset, vdd, start, stop)
+        if energy > FULL_SCALE_MEV:
+            if len(rises) == 1 and len(falls) == 1 and falls[0] > rises[0]:
+                durations[energy] = falls[0] - rises[0]
+            else:
+                errors += 1
+            continue
+        if len(rises) or len(falls):
+            errors += 1
+        amplitudes.append(np.interp(start - 10e-9, time, out) - np.interp(start + PULSE_LENGTH + AMPLITUDE_DELAY, time, out))
+        shaped.append(shaped_amplitude(time, out, start))
+    deviation = 0.0
+    for series in (amplitudes, shaped):
+        for value in series[1:]:
+            change = abs(value / series[0] - 1)
+            deviation = max(deviation, change)
+    errors += sum(
+        1 for index in range(1, len(amplitudes))
+        if abs(amplitudes[index] / amplitudes[0] - 1) > AMPLITUDE_TOLERANCE
+        or abs(shaped[index] / shaped[0] - 1) > AMPLITUDE_TOLERANCE
+    )
+    return errors, durations, 100 * deviation
+
+
+def channel(folder, vdd):
+    table = read_table(_path(folder, "channel.txt"), ("time", "v(out)", "v(reset)"))
+    errors, durations, deviation = channel_errors(table["time"], table["v(out)"], table["v(reset)"], vdd)
+    figures = {"errors": errors, "linear_deviation_pct": deviation}
+    for energy, duration in durations.items():
+        figures[f"duration_{energy}_us"] = duration * 1e6
+    if 100 in durations and 250 in durations:
+        figures["reset_ns_per_mev"] = (durations[250] - durations[100]) / 150 * 1e9
+    return figures
+
+
+def power(folder, vdd):
+    table = read_table(_path(folder, "power.txt"), ("time", "v(vdd)", "i(vdd)", "v(vref_source)", "i(vref_source)"))
+    window = table["time"] >= 10e-6
+    if window.sum() < 10:
+        raise MeasurementError("the power run is shorter than its idle window")
+    supply = -table["v(vdd)"] * table["i(vdd)"] - table["v(vref_source)"] * table["i(vref_source)"]
+    time = table["time"][window]
+    mean = np.trapezoid(supply[window], time) / (time[-1] - time[0])
+    return {"power_mw": mean * 1e3}
+
+
+def startup(folder, vdd):
+    table = read_table(_path(folder, "startup.txt"), ("time", "v(out)", "v(reset)"))
+    idle = table["v(reset)"] < _logic_level(vdd)
+    settle = measure.settle_time(table["time"], table["v(out)"], 10e-3, idle)
+    return {"settle_us": settle * 1e6, "baseline_v": table["v(out)"][-1]}
+
+
+def sink(folder, vdd):
+    table = read_table(_path(folder, "sink.txt"), ("time", "v(resistor)"))
+    time, value = table["time"], table["v(resistor)"]
+    before = np.interp(4.99e-6, time, value)
+    after = np.interp(time[-1], time, value)
+    step = after - before
+    if step <= 0:
+        raise MeasurementError("the resistor voltage did not follow the reference step")
+    window = time >= 5e-6
+    overshoot = max(0.0, (value[window].max() - after) / step * 100)
+    current = read_table(_path(folder, "sink_current.txt"), ("time", "v(resistor)"))
+    return {"overshoot_pct": overshoot, "sink_current_ua": float(np.mean(current["v(resistor)"][current["time"] > 2e-6])) / 500e3 * 1e6}
+
+
+BENCHES = {
+    "noise": noise,
+    "step": step,
+    "linearity": linearity,
+    "reset": reset,
+    "channel": channel,
+    "power": power,
+    "startup": startup,
+    "sink": sink,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args(argv)
+    if not args.folder or args.vdd is None:
+        parser.error("the run folder and vdd come from SIGNOFF_DIR and SIGNOFF_VDD or --folder and --vdd")
+    try:
+        figures = BENCHES[args.bench](args.folder, float(args.vdd))
+    except MeasurementError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

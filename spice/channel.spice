@@ -1,0 +1,17 @@
+.subckt channel vdd vss in out reset ibias vref
+
+xcsa vdd vss in out amp_out vbl ibias reset reset_b csa
+xfollower vdd vss amp_out out ibias follower
+xdetector vdd vss out vbl vref ibias reset reset_b saturation_detector
+xsink vdd vss in vref ibias reset reset_b reset_sink
+
+* wire loads between the blocks
+cw_in in vss 40f
+cw_out out vss 40f
+cw_amp_out amp_out vss 15f
+cw_vbl vbl vss 20f
+cw_reset reset vss 30f
+cw_reset_b reset_b vss 30f
+cw_ibias ibias vss 50f
+cw_vref vref vss 30f
+.ends channel
