@@ -239,17 +239,15 @@ def startup(folder, vdd):
 
 
 def sink(folder, vdd):
-    table = read_table(_path(folder, "sink.txt"), ("time", "v(resistor)"))
-    time, value = table["time"], table["v(resistor)"]
-    before = np.interp(4.99e-6, time, value)
-    after = np.interp(time[-1], time, value)
+    table = read_table(_path(folder, "sink.txt"), ("time", "v(xsink.vs)"))
+    time, value = table["time"], table["v(xsink.vs)"]
+    before = np.interp(5e-6 - 10e-9, time, value)
+    after = value[-1]
     step = after - before
     if step <= 0:
         raise MeasurementError("the resistor voltage did not follow the reference step")
-    window = time >= 5e-6
-    overshoot = max(0.0, (value[window].max() - after) / step * 100)
-    current = read_table(_path(folder, "sink_current.txt"), ("time", "v(resistor)"))
-    return {"overshoot_pct": overshoot, "sink_current_ua": float(np.mean(current["v(resistor)"][current["time"] > 2e-6])) / 500e3 * 1e6}
+    overshoot = max(0.0, (value[time >= 5e-6].max() - after) / step * 100)
+    return {"overshoot_pct": overshoot, "resistor_step_mv": step * 1e3}
 
 
 BENCHES = {
