@@ -172,9 +172,9 @@ def reset(folder, vdd):
     return figures
 
 
-def shaped_amplitude(time, out, start):
+def shaped_amplitude(time, out, start, stop):
     """Height of a falling pulse after a 1 us CR-RC, from the shaped level just before it."""
-    window = (time >= start - 3 * SHAPING_TIME) & (time <= start + 5 * SHAPING_TIME)
+    window = (time >= start - 3 * SHAPING_TIME) & (time <= min(start + 5 * SHAPING_TIME, stop))
     grid, shaped = measure.crrc(time[window], out[window], SHAPING_TIME, step=2e-9)
     baseline = np.interp(start - 5e-9, grid, shaped)
     return baseline - shaped[grid >= start].min()
@@ -195,17 +195,13 @@ def channel_errors(time, out, reset, vdd, events=CHANNEL_EVENTS):
         if len(rises) or len(falls):
             errors += 1
         amplitudes.append(np.interp(start - 10e-9, time, out) - np.interp(start + PULSE_LENGTH + AMPLITUDE_DELAY, time, out))
-        shaped.append(shaped_amplitude(time, out, start))
-    deviation = 0.0
-    for series in (amplitudes, shaped):
-        for value in series[1:]:
-            change = abs(value / series[0] - 1)
-            deviation = max(deviation, change)
-    errors += sum(
-        1 for index in range(1, len(amplitudes))
-        if abs(amplitudes[index] / amplitudes[0] - 1) > AMPLITUDE_TOLERANCE
-        or abs(shaped[index] / shaped[0] - 1) > AMPLITUDE_TOLERANCE
-    )
+        shaped.append(shaped_amplitude(time, out, start, stop))
+    changes = [
+        max(abs(amplitudes[index] / amplitudes[0] - 1), abs(shaped[index] / shaped[0] - 1))
+        for index in range(1, len(amplitudes))
+    ]
+    errors += sum(1 for change in changes if change > AMPLITUDE_TOLERANCE)
+    deviation = max(changes, default=0.0)
     return errors, durations, 100 * deviation
 
 
