@@ -105,3 +105,21 @@ def test_power_uses_the_idle_window(tmp_path):
 
 def test_main_fails_when_the_run_left_nothing(tmp_path, capsys):
     assert post.main(["step", "--folder", str(tmp_path), "--vdd", "3.3"]) == 1
+
+
+def test_sink_overshoot_of_a_known_step(tmp_path):
+    time = np.linspace(0, 12e-6, 12001)
+    settle = np.clip(time - 5e-6, 0, None)
+    value = 0.6 + np.where(time >= 5e-6, 10e-3 * (1 - np.exp(-settle / 50e-9) * np.cos(2 * np.pi * settle / 400e-9)), 0)
+    write_table(tmp_path / "sink.txt", {"time": time, "v(xsink.vs)": value})
+    figures = post.sink(str(tmp_path), VDD)
+    assert figures["resistor_step_mv"] == pytest.approx(10, rel=1e-3)
+    peak = 100 * (value[time >= 5e-6].max() - value[-1]) / 10e-3
+    assert 1 < peak < 20
+    assert figures["overshoot_pct"] == pytest.approx(peak, rel=1e-3)
+    write_table(tmp_path / "sink.txt", {"time": time, "v(xsink.vs)": 1.2 - value})
+    with pytest.raises(MeasurementError):
+        post.sink(str(tmp_path), VDD)
+    (tmp_path / "sink.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.sink(str(tmp_path), VDD)
