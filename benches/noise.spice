@@ -1,4 +1,9 @@
 FAGRE noise: ENC through an ideal 1 us CR-RC
+* cells that the core's own configuration does not list
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/follower.spice
+.include $ROOT/spice/saturation_detector.spice
+.include $ROOT/spice/reset_sink.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 

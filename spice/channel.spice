@@ -1,6 +1,7 @@
 .subckt channel vdd vss in out reset ibias vref
 
-xcsa vdd vss in out amp_out vbl ibias reset reset_b csa
+xbias vdd vss ibias pbias nsink ncas bias
+xcsa vdd vss in out amp_out vbl ibias pbias nsink ncas reset reset_b csa
 xfollower vdd vss amp_out out ibias follower
 xdetector vdd vss out vbl vref ibias reset reset_b saturation_detector
 xsink vdd vss in vref ibias reset reset_b reset_sink
@@ -14,4 +15,7 @@ cw_reset reset vss 30f
 cw_reset_b reset_b vss 30f
 cw_ibias ibias vss 50f
 cw_vref vref vss 30f
+cw_pbias pbias vss 20f
+cw_nsink nsink vss 20f
+cw_ncas ncas vss 20f
 .ends channel

@@ -1,0 +1,40 @@
+.subckt bias vdd vss ibias pbias nsink ncas
+
+* bias reference, 10 uA from the bench
+xb1 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xb2 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xb3 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xb4 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* pmos bias, 10 uA
+xb5 pbias_raw ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42 ps=42
+xb6 pbias_raw pbias_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=84 ps=84
+
+* The mirrors of the load and the fold sink multiply their reference noise by the
+* mirror ratio. Their gates are filtered at 4 kHz, below the 1 us shaper's band.
+xrf1 pbias_raw pbias vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xcf1 vdd pbias sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* fold sink bias, 10 uA into a 1/25 replica of the degenerated sink
+xb11 nsink_raw pbias_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=84 ps=84
+xb12 nsink_raw nsink_raw nsink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xrd nsink_source vss vss sky130_fd_pr__res_high_po w=1 l=61
+xrf2 nsink_raw nsink vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xcf2 nsink vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* cascode gate, 2.5 uA into a large diode for low flicker noise
+xb9 ncas_raw pbias_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xb10 ncas_raw ncas_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xrf3 ncas_raw ncas vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xcf3 ncas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* wire loads
+cw_pbias_raw pbias_raw vss 10f
+cw_pbias pbias vss 5f
+cw_nsink_raw nsink_raw vss 5f
+cw_nsink_source nsink_source vss 3f
+cw_nsink nsink vss 5f
+cw_ncas_raw ncas_raw vss 3f
+cw_ncas ncas vss 5f
+cw_ibias ibias vss 20f
+.ends bias
