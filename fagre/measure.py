@@ -132,3 +132,39 @@ def settle_time(time, value, tolerance, idle=None):
     if not bad.any():
         return time[0]
     return time[np.nonzero(bad)[0][-1] + 1]
+
+
+def pulse_return(time, value, start, tolerance):
+    """Height, undershoot and return time of a falling pulse that starts at start.
+
+    The undershoot is the largest rise above the baseline after the pulse, as a
+    share of the height, never below zero. The return time counts from start to
+    the last moment the output lies outside tolerance of its baseline.
+    """
+    time, value = _arrays(time, value)
+    if not time[0] < start < time[-1]:
+        raise MeasurementError("the pulse starts outside the waveform")
+    baseline = np.interp(start - 10e-9, time, value)
+    after = time >= start
+    height = baseline - value[after].min()
+    if height <= 0:
+        raise MeasurementError("output did not fall")
+    bottom = np.nonzero(after)[0][np.argmin(value[after])]
+    undershoot = max(0.0, (value[bottom:].max() - baseline) / height)
+    outside = np.nonzero(after & (np.abs(value - baseline) > tolerance))[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise MeasurementError("output has not returned to its baseline by the end of the run")
+    back = time[outside[-1] + 1] if len(outside) else start
+    return height, undershoot, back - start
+
+
+def rising_step(time, value, at):
+    """Size and overshoot (as a share of the size) of a rising step applied at at."""
+    time, value = _arrays(time, value)
+    if not time[0] < at < time[-1]:
+        raise MeasurementError("the step lies outside the waveform")
+    before = np.interp(at - 10e-9, time, value)
+    size = value[-1] - before
+    if size <= 0:
+        raise MeasurementError("the output did not follow the rising step")
+    return size, max(0.0, (value[time >= at].max() - value[-1]) / size)

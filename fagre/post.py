@@ -23,6 +23,11 @@ LOWEST_LINEAR_OUT = 0.45
 LINEARITY_ENERGIES = ("0.5", "1", "2.5", "5", "10", "15", "20", "25")
 RESET_ENERGIES = ("30", "75", "125", "190", "250")
 CHANNEL_EVENTS = ((2e-6, 5), (6e-6, 100), (20e-6, 5), (26e-6, 250), (48e-6, 5))
+REFERENCE_STEP_AT = 5e-6
+DETECTOR_STEPS = ("vbl", "vref")
+TAIL_ENERGIES = ("5", "25")
+TAIL_START = 5e-6
+RETURN_TOLERANCE = 0.01
 CHARGE_START = 1e-6
 PULSE_LENGTH = 6e-9
 AMPLITUDE_DELAY = 100e-9
@@ -216,6 +221,22 @@ def channel(folder, vdd):
     return figures
 
 
+def tail(folder, vdd):
+    figures, undershoots = {}, []
+    tables = {energy: read_table(_path(folder, f"tail_{energy}.txt"), ("time", "v(out)")) for energy in TAIL_ENERGIES}
+    full_scale, _, _ = measure.pulse_return(tables["25"]["time"], tables["25"]["v(out)"], TAIL_START, 1.0)
+    for energy, table in tables.items():
+        height, undershoot, back = measure.pulse_return(
+            table["time"], table["v(out)"], TAIL_START, RETURN_TOLERANCE * full_scale)
+        undershoots.append(100 * undershoot)
+        figures[f"undershoot_{energy}_pct"] = 100 * undershoot
+        figures[f"return_{energy}_us"] = back * 1e6
+        figures[f"height_{energy}_mv"] = height * 1e3
+    figures["undershoot_pct"] = max(undershoots)
+    figures["return_us"] = figures["return_25_us"]
+    return figures
+
+
 def power(folder, vdd):
     table = read_table(_path(folder, "power.txt"), ("time", "v(vdd)", "i(vdd)", "v(vref_source)", "i(vref_source)"))
     window = table["time"] >= 10e-6
@@ -236,14 +257,22 @@ def startup(folder, vdd):
 
 def sink(folder, vdd):
     table = read_table(_path(folder, "sink.txt"), ("time", "v(xsink.vs)"))
-    time, value = table["time"], table["v(xsink.vs)"]
-    before = np.interp(5e-6 - 10e-9, time, value)
-    after = value[-1]
-    step = after - before
-    if step <= 0:
-        raise MeasurementError("the resistor voltage did not follow the reference step")
-    overshoot = max(0.0, (value[time >= 5e-6].max() - after) / step * 100)
-    return {"overshoot_pct": overshoot, "resistor_step_mv": step * 1e3}
+    size, overshoot = measure.rising_step(table["time"], table["v(xsink.vs)"], REFERENCE_STEP_AT)
+    return {"overshoot_pct": 100 * overshoot, "resistor_step_mv": size * 1e3}
+
+
+def detector(folder, vdd):
+    figures = {}
+    for case in DETECTOR_STEPS:
+        table = read_table(_path(folder, f"detector_{case}.txt"), ("time",))
+        responses = [name for name in table if name != "time"]
+        if len(responses) != 1:
+            raise MeasurementError(f"detector_{case}.txt must hold time and one response")
+        size, overshoot = measure.rising_step(table["time"], table[responses[0]], REFERENCE_STEP_AT)
+        figures[f"overshoot_{case}_pct"] = 100 * overshoot
+        figures[f"step_{case}_mv"] = size * 1e3
+    figures["overshoot_pct"] = max(figures[f"overshoot_{case}_pct"] for case in DETECTOR_STEPS)
+    return figures
 
 
 BENCHES = {
@@ -252,9 +281,11 @@ BENCHES = {
     "linearity": linearity,
     "reset": reset,
     "channel": channel,
+    "tail": tail,
     "power": power,
     "startup": startup,
     "sink": sink,
+    "detector": detector,
 }
 
 
