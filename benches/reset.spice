@@ -20,12 +20,18 @@ set wr_vecnames
 option numdgt=8
 
 * events, one a run
+* Device currents are waveforms only when saved before the transient, and
+* reset forgets the saves, so they follow it.
 foreach energy 30 75 125 190 250
   alterparam energy=$energy
   reset
-  tran 2n 20u 0 10n
-  wrdata reset_{$energy}.txt v(out) v(reset) v(xdut.vbl) @m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]
+  save v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate)
+  save @m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]
+  save @m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]
+  tran 2n 24u 0 10n
+  wrdata reset_{$energy}.txt v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate) @m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]
 end
+delete all
 
 * probe: slow ramp for the trigger level, then steps at 0.1 V and full overdrive
 alterparam probe_edge=16u

@@ -168,3 +168,28 @@ def rising_step(time, value, at):
     if size <= 0:
         raise MeasurementError("the output did not follow the rising step")
     return size, max(0.0, (value[time >= at].max() - value[-1]) / size)
+
+
+def charge(time, current, start, stop):
+    """Charge that a saved device current carries from start to stop."""
+    time, current = _arrays(time, current)
+    if np.ptp(current) == 0:
+        raise MeasurementError("the current never changes, so it was not saved before the transient")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the charge window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(points, time, current), points)
+
+
+def ramp_capacitance(time, voltage, current, start, stop):
+    """Capacitance that a steady current discharges at the fitted slope of voltage."""
+    time, voltage, current = _arrays(time, voltage, current)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise MeasurementError("the ramp window holds fewer than ten points")
+    slope = np.polyfit(time[window], voltage[window], 1)[0]
+    mean = charge(time, current, start, stop) / (stop - start)
+    if slope >= 0 or mean <= 0:
+        raise MeasurementError("the voltage does not fall while the current drains")
+    return -mean / slope

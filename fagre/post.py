@@ -19,7 +19,6 @@ from fagre.waveform import read_table
 SHAPING_TIME = 1e-6
 LEAKAGE = 3e-9
 FULL_SCALE_MEV = 25
-LOWEST_LINEAR_OUT = 0.45
 LINEARITY_ENERGIES = ("0.5", "1", "2.5", "5", "10", "15", "20", "25")
 RESET_ENERGIES = ("30", "75", "125", "190", "250")
 CHANNEL_EVENTS = ((2e-6, 5), (6e-6, 100), (20e-6, 5), (26e-6, 250), (48e-6, 5))
@@ -29,6 +28,13 @@ TAIL_ENERGIES = ("5", "25")
 TAIL_START = 5e-6
 RETURN_TOLERANCE = 0.01
 CHARGE_START = 1e-6
+DETECTOR_CAPACITANCE = 4e-12
+RESET_COLUMNS = ("time", "v(out)", "v(in)", "v(reset)", "v(xdut.amp_out)", "v(xdut.xcsa.mf_gate)")
+MF_CURRENT = ".xmf.msky130_fd_pr__nfet_05v0_nvt[id]"
+SWITCH_CURRENT = ".xsw.msky130_fd_pr__pfet_g5v0d10v5[id]"
+RAMP_WINDOW = (0.8e-6, 0.2e-6)
+SETTLE_AFTER_RELEASE = 100e-9
+OFFSET_AFTER_RELEASE = 10e-6
 PULSE_LENGTH = 6e-9
 AMPLITUDE_DELAY = 100e-9
 AMPLITUDE_TOLERANCE = 0.01
@@ -133,29 +139,65 @@ def _reset_event(table, vdd, start):
     return rises[0], falls[0]
 
 
+def _column(table, suffix):
+    names = [name for name in table if name.endswith(suffix)]
+    if len(names) != 1:
+        raise MeasurementError(f"the reset table lacks {suffix}")
+    return table[names[0]]
+
+
 def reset(folder, vdd):
-    durations, figures = [], {}
+    durations, figures, balances, tables, edges = [], {}, [], {}, {}
     for energy in RESET_ENERGIES:
-        table = read_table(_path(folder, f"reset_{energy}.txt"), ("time", "v(out)", "v(reset)"))
+        table = read_table(_path(folder, f"reset_{energy}.txt"), RESET_COLUMNS)
         rise, fall = _reset_event(table, vdd, CHARGE_START)
+        tables[energy], edges[energy] = table, (rise, fall)
         durations.append(fall - rise)
         figures[f"duration_{energy}_us"] = (fall - rise) * 1e6
         figures[f"trigger_delay_{energy}_ns"] = (rise - CHARGE_START) * 1e9
-        if energy in ("30", "75"):
-            current = [name for name in table if name.endswith("[id]")]
-            if len(current) != 1:
-                raise MeasurementError("the Mf current is missing from the reset table")
-            window = (table["time"] >= CHARGE_START) & (table["time"] <= rise)
-            charge = np.trapezoid(table[current[0]][window], table["time"][window])
-            figures[f"mf_charge_{energy}_fc"] = charge * 1e15
-        if energy == "250":
-            time, out = table["time"], table["v(out)"]
-            back = time[(time >= fall) & (out >= LOWEST_LINEAR_OUT)]
-            if len(back) == 0:
-                raise MeasurementError("out never came back into the linear range")
-            figures["recovery_us"] = (back[0] - CHARGE_START) * 1e6
     figures["residual_pct"] = measure.reset_residual_pct([float(e) for e in RESET_ENERGIES], durations)
+
+    # feedback capacitance from the last, linear part of the 250 MeV ramp
+    table = tables["250"]
+    time, out = table["time"], table["v(out)"]
+    rise, fall = edges["250"]
+    baseline = np.interp(CHARGE_START - 10e-9, time, out)
+    drained = _column(table, SWITCH_CURRENT) - LEAKAGE
+    feedback = measure.ramp_capacitance(
+        time, table["v(in)"] - out, drained, fall - RAMP_WINDOW[0], fall - RAMP_WINDOW[1])
+    figures["feedback_pf"] = feedback * 1e12
+
+    for energy in RESET_ENERGIES:
+        table = tables[energy]
+        time, out, node = table["time"], table["v(out)"], table["v(in)"]
+        rise, fall = edges[energy]
+        before, after = CHARGE_START - 10e-9, fall + SETTLE_AFTER_RELEASE
+        stored = feedback * (np.interp(after, time, node - out) - np.interp(before, time, node - out))
+        stored += DETECTOR_CAPACITANCE * (np.interp(after, time, node) - np.interp(before, time, node))
+        drained = measure.charge(time, _column(table, SWITCH_CURRENT), before, after)
+        imbalance = float(energy) * MEV_CHARGE + LEAKAGE * (after - before) - drained - stored
+        figures[f"charge_balance_{energy}_fc"] = imbalance * 1e15
+        balances.append(abs(imbalance) * 1e15)
+        if energy in ("30", "75"):
+            figures[f"mf_charge_{energy}_fc"] = 1e15 * measure.charge(time, _column(table, MF_CURRENT), CHARGE_START, rise)
+    figures["charge_balance_fc"] = max(balances)
     figures["mf_charge_fc"] = abs(figures["mf_charge_75_fc"] - figures["mf_charge_30_fc"])
+
+    # gate, offset and recovery after the largest event
+    table = tables["250"]
+    time, out = table["time"], table["v(out)"]
+    rise, fall = edges["250"]
+    boot = table["v(xdut.xcsa.mf_gate)"] - table["v(xdut.amp_out)"]
+    figures["gate_shift_mv"] = 1e3 * abs(
+        np.interp(fall + SETTLE_AFTER_RELEASE, time, boot) - np.interp(CHARGE_START - 10e-9, time, boot))
+    if fall + OFFSET_AFTER_RELEASE > time[-1]:
+        raise MeasurementError("the 250 MeV run ends before the baseline offset is taken")
+    figures["baseline_offset_mv"] = 1e3 * (np.interp(fall + OFFSET_AFTER_RELEASE, time, out) - baseline)
+    linear_bottom = baseline - FULL_SCALE_MEV * MEV_CHARGE / feedback
+    back = time[(time >= fall) & (out >= linear_bottom)]
+    if len(back) == 0:
+        raise MeasurementError("out never came back into the linear range")
+    figures["recovery_us"] = (back[0] - CHARGE_START) * 1e6
 
     ramp = read_table(_path(folder, "probe_ramp.txt"), ("time", "v(probe_out)", "v(probe_reset)", "v(probe_vbl)"))
     rises, _ = _edges(ramp["time"], ramp["v(probe_reset)"], vdd)
