@@ -55,23 +55,6 @@ def crrc(time, value, tau, step=None):
     return grid, lowpass(highpass)
 
 
-def crrc_noise_bandwidth(tau):
-    return 1.0 / (8.0 * tau)
-
-
-def enc_electrons(frequency, density, tau, shaped_peak_per_fc):
-    """ENC from an output noise density (V/sqrt(Hz)) weighted by an ideal CR-RC."""
-    frequency, density = _arrays(frequency, density)
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequencies must rise")
-    if shaped_peak_per_fc <= 0:
-        raise MeasurementError("shaped peak per fC must be positive")
-    omega_tau = 2 * math.pi * frequency * tau
-    weight = omega_tau ** 2 / (1 + omega_tau ** 2) ** 2
-    power = np.trapezoid(weight * density ** 2, frequency)
-    return math.sqrt(power) / shaped_peak_per_fc * 1e-15 / ELECTRON
-
-
 def best_fit_inl_pct(energies, amplitudes, full_scale):
     """Largest residual from a least-squares line, as a share of the full-scale amplitude."""
     energies, amplitudes = _arrays(energies, amplitudes)

@@ -194,10 +194,10 @@ def reset(folder, vdd):
         raise MeasurementError("the 250 MeV run ends before the baseline offset is taken")
     figures["baseline_offset_mv"] = 1e3 * (np.interp(fall + OFFSET_AFTER_RELEASE, time, out) - baseline)
     linear_bottom = baseline - FULL_SCALE_MEV * MEV_CHARGE / feedback
-    back = time[(time >= fall) & (out >= linear_bottom)]
-    if len(back) == 0:
+    back = measure.crossings(time, out, linear_bottom, rising=True)
+    if len(back) == 0 or out[-1] < linear_bottom:
         raise MeasurementError("out never came back into the linear range")
-    figures["recovery_us"] = (back[0] - CHARGE_START) * 1e6
+    figures["recovery_us"] = (back[-1] - CHARGE_START) * 1e6
 
     ramp = read_table(_path(folder, "probe_ramp.txt"), ("time", "v(probe_out)", "v(probe_reset)", "v(probe_vbl)"))
     rises, _ = _edges(ramp["time"], ramp["v(probe_reset)"], vdd)

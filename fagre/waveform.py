@@ -27,24 +27,3 @@ def read_table(path, required=()):
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
     return table
 
-
-def read_figures(path, required=()):
-    """Lines of 'name value ...' as a dict of float lists, for the benches' own logs."""
-    figures = {}
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        try:
-            figures[words[0]] = [float(word) for word in words[1:]]
-        except ValueError as error:
-            raise MeasurementError(f"{path}: cannot read '{line}'") from error
-    missing = [name for name in required if name not in figures]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    return figures

@@ -25,26 +25,6 @@ def test_crrc_step_peaks_at_one_over_e_at_tau():
         assert grid[extreme] - 2e-6 == pytest.approx(1e-6, abs=2e-8)
 
 
-def test_enc_of_white_noise_matches_the_noise_bandwidth():
-    frequency = np.logspace(0, 10, 4001)
-    density = np.full_like(frequency, 10e-9)
-    peak_per_fc = 0.3e-3
-    expected = math.sqrt(density[0] ** 2 * measure.crrc_noise_bandwidth(1e-6)) / peak_per_fc * 1e-15 / measure.ELECTRON
-    assert measure.enc_electrons(frequency, density, 1e-6, peak_per_fc) == pytest.approx(expected, rel=1e-3)
-    assert measure.enc_electrons(frequency, 2 * density, 1e-6, peak_per_fc) == pytest.approx(2 * expected, rel=1e-3)
-
-
-@pytest.mark.parametrize("frequency, density, peak", [
-    ([1e3, 1e2, 1e4], [1e-9, 1e-9, 1e-9], 1e-3),
-    ([1e2, 1e3, 1e4], [1e-9, 1e-9, 1e-9], 0.0),
-    ([1e2, 1e3], [1e-9, float("nan")], 1e-3),
-    ([], [], 1e-3),
-])
-def test_enc_rejects_bad_input(frequency, density, peak):
-    with pytest.raises(MeasurementError):
-        measure.enc_electrons(frequency, density, 1e-6, peak)
-
-
 def leverage(energies, index):
     centred = energies - energies.mean()
     return 1 / len(energies) + centred[index] ** 2 / (centred ** 2).sum()
@@ -124,3 +104,70 @@ def test_settle_time_takes_the_last_excursion_and_the_idle_flag():
     assert measure.settle_time(time, out, 0.01, idle) == pytest.approx(60e-6, abs=0.2e-6)
     with pytest.raises(MeasurementError):
         measure.settle_time(time, out, 0.01, time < 90e-6)
+
+
+def damped_extreme(decay, omega):
+    """Height of the first overswing of exp(-decay t) cos(omega t), from its turning point."""
+    turn = (math.pi - math.atan(decay / omega)) / omega
+    return math.exp(-decay * turn) * omega / math.hypot(decay, omega)
+
+
+def ringing_return(time, start, height, decay, omega):
+    t = np.clip(time - start, 0, None)
+    return 2.3 - height * np.where(time >= start, np.exp(-decay * t) * np.cos(omega * t), 0)
+
+
+def test_pulse_return_finds_height_undershoot_and_return_time():
+    time = np.linspace(0, 300e-6, 300001)
+    omega = 2 * math.pi / 40e-6
+    for decay in (0.3 * omega, omega):
+        out = ringing_return(time, 5e-6, 0.22, decay, omega)
+        undershoot = damped_extreme(decay, omega)
+        assert 0.01 < undershoot < 0.5
+        height, found, back = measure.pulse_return(time, out, 5e-6, 2e-3)
+        assert height == pytest.approx(0.22, rel=1e-3)
+        assert found == pytest.approx(undershoot, rel=1e-2)
+        outside = np.nonzero((time >= 5e-6) & (np.abs(out - 2.3) > 2e-3))[0][-1]
+        assert back == pytest.approx(time[outside + 1] - 5e-6, abs=2e-9)
+
+
+def test_pulse_return_fails_when_not_back_or_not_falling():
+    time = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(MeasurementError):
+        measure.pulse_return(time, 2.3 - 0.2 * (time > 5e-6), 5e-6, 2e-3)
+    with pytest.raises(MeasurementError):
+        measure.pulse_return(time, 2.3 + 0.2 * (time > 5e-6), 5e-6, 2e-3)
+
+
+def test_rising_step_size_and_overshoot():
+    time = np.linspace(0, 12e-6, 12001)
+    settle = np.clip(time - 5e-6, 0, None)
+    ring = 1 - np.exp(-settle / 100e-9) * np.cos(2 * math.pi * settle / 400e-9)
+    value = 0.6 + 10e-3 * np.where(time >= 5e-6, ring, 0)
+    size, overshoot = measure.rising_step(time, value, 5e-6)
+    assert size == pytest.approx(10e-3, rel=1e-3)
+    omega = 2 * math.pi / 400e-9
+    assert overshoot == pytest.approx(damped_extreme(1 / 100e-9, omega), rel=1e-2)
+    with pytest.raises(MeasurementError):
+        measure.rising_step(time, 1.2 - value, 5e-6)
+
+
+def test_charge_of_a_known_current_and_a_constant_table():
+    time = np.linspace(0, 10e-6, 1001)
+    current = 2e-9 * time / 10e-6
+    assert measure.charge(time, current, 0, 10e-6) == pytest.approx(10e-15, rel=1e-9)
+    assert measure.charge(time, -current, 5e-6, 10e-6) == pytest.approx(-7.5e-15, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.charge(time, np.full_like(time, 3e-9), 0, 10e-6)
+    with pytest.raises(MeasurementError):
+        measure.charge(time, current, 5e-6, 20e-6)
+
+
+def test_ramp_capacitance_of_a_known_discharge():
+    time = np.linspace(0, 2e-6, 2001)
+    current = 1.2e-6 + 1e-9 * np.sin(time / 1e-7)
+    for capacitance in (1e-12, 2e-12):
+        voltage = 1.5 - 1.2e-6 * time / capacitance
+        assert measure.ramp_capacitance(time, voltage, current, 0.5e-6, 1.5e-6) == pytest.approx(capacitance, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        measure.ramp_capacitance(time, 1.5 + 1.2e6 * time, current, 0.5e-6, 1.5e-6)

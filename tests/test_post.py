@@ -123,3 +123,119 @@ def test_sink_overshoot_of_a_known_step(tmp_path):
     (tmp_path / "sink.txt").unlink()
     with pytest.raises(MeasurementError):
         post.sink(str(tmp_path), VDD)
+
+
+def ringing_pulse(time, height, decay):
+    omega = 2 * np.pi / 40e-6
+    t = np.clip(time - post.TAIL_START, 0, None)
+    return 2.3 - height * np.where(time >= post.TAIL_START, np.exp(-decay * omega * t) * np.cos(omega * t), 0)
+
+
+def test_tail_takes_the_worse_undershoot_in_either_order(tmp_path):
+    time = np.linspace(0, 305e-6, 30501)
+    for small, large in ((0.3, 1.0), (1.0, 0.3)):
+        write_table(tmp_path / "tail_5.txt", {"time": time, "v(out)": ringing_pulse(time, 0.22, small)})
+        write_table(tmp_path / "tail_25.txt", {"time": time, "v(out)": ringing_pulse(time, 1.1, large)})
+        figures = post.tail(str(tmp_path), VDD)
+        worse = max(figures["undershoot_5_pct"], figures["undershoot_25_pct"])
+        assert figures["undershoot_pct"] == worse
+        assert figures["undershoot_5_pct"] != pytest.approx(figures["undershoot_25_pct"], rel=0.5)
+        assert figures["height_25_mv"] == pytest.approx(1100, rel=1e-3)
+    (tmp_path / "tail_5.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.tail(str(tmp_path), VDD)
+
+
+def detector_step(time, ring):
+    settle = np.clip(time - post.REFERENCE_STEP_AT, 0, None)
+    response = 1 - np.exp(-settle / 100e-9) * np.cos(2 * np.pi * settle / ring)
+    return 2.0 + 10e-3 * np.where(time >= post.REFERENCE_STEP_AT, response, 0)
+
+
+def test_detector_takes_the_worse_loop_in_either_order(tmp_path):
+    time = np.linspace(0, 12e-6, 12001)
+    for first, second in ((400e-9, 2e-6), (2e-6, 400e-9)):
+        write_table(tmp_path / "detector_vbl.txt", {"time": time, "v(xdet.top)": detector_step(time, first)})
+        write_table(tmp_path / "detector_vref.txt", {"time": time, "v(xdet.v0)": detector_step(time, second)})
+        figures = post.detector(str(tmp_path), VDD)
+        assert figures["overshoot_pct"] == max(figures["overshoot_vbl_pct"], figures["overshoot_vref_pct"])
+        assert figures["overshoot_pct"] > 2 * min(figures["overshoot_vbl_pct"], figures["overshoot_vref_pct"])
+        assert figures["step_vbl_mv"] == pytest.approx(10, rel=1e-3)
+    write_table(tmp_path / "detector_vref.txt", {"time": time, "v(a)": detector_step(time, 1e-6), "v(b)": detector_step(time, 1e-6)})
+    with pytest.raises(MeasurementError):
+        post.detector(str(tmp_path), VDD)
+
+
+def reset_tables(folder, feedback=1e-12, extra_fc=0.0, gate_shift=0.0, left=35e-15):
+    time = np.arange(0, 24e-6 + 1e-9, 2e-9)
+    sink, rise = 1.2e-6, post.CHARGE_START + 30e-9
+    for energy in post.RESET_ENERGIES:
+        event = float(energy) * post.MEV_CHARGE
+        duration = (event + post.LEAKAGE * (rise - post.CHARGE_START) - left) / (sink - post.LEAKAGE)
+        fall = rise + duration
+        after = time > post.CHARGE_START
+        draining = (time >= rise) & (time <= fall)
+        stored = after * (event + post.LEAKAGE * (time - post.CHARGE_START)) - sink * np.clip(time - rise, 0, duration)
+        stored[time > fall] = left + post.LEAKAGE * (time[time > fall] - fall)
+        out = 2.25 - stored / feedback
+        switch = np.where(draining, sink, 1e-15 * time / time[-1])
+        if energy == "250":
+            switch = switch + draining * extra_fc * 1e-15 / duration
+        amp_out = 2.8 + 1.1 * (out - 2.25)
+        write_table(folder / f"reset_{energy}.txt", {
+            "time": time, "v(out)": out, "v(in)": np.full_like(time, 2.3), "v(reset)": VDD * draining,
+            "v(xdut.amp_out)": amp_out, "v(xdut.xcsa.mf_gate)": amp_out - 0.05 + gate_shift * (time > fall + 50e-9),
+            "@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]": 3e-9 + 1e-9 * after,
+            "@m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]": switch,
+        })
+    probe = np.arange(0, 20e-6, 5e-9)
+    ramp = np.where(probe < 2e-6, 2.3, 2.3 - 2.1 * (probe - 2e-6) / 16e-6)
+    trigger = 2.3 - 1.28
+    write_table(folder / "probe_ramp.txt", {
+        "time": probe, "v(probe_out)": ramp, "v(probe_reset)": VDD * (ramp < trigger), "v(probe_vbl)": np.full_like(probe, 2.3)})
+    for case, low, delay in (("small", trigger - 0.1, 15e-9), ("full", 0.45, 6e-9)):
+        step = np.arange(0, 2.5e-6, 0.2e-9)
+        driven = np.where(step < 1e-6, 2.3, low)
+        write_table(folder / f"probe_{case}.txt", {
+            "time": step, "v(probe_out)": driven, "v(probe_reset)": VDD * (step > 1e-6 + delay), "v(probe_vbl)": np.full_like(step, 2.3)})
+
+
+def test_reset_balances_an_ideal_channel_and_finds_a_planted_path(tmp_path):
+    # the 2 ns grid cuts the sink's edges, worth up to 1.2 uA times 2 ns
+    for feedback in (1e-12, 2e-12):
+        reset_tables(tmp_path, feedback=feedback)
+        figures = post.reset(str(tmp_path), VDD)
+        assert figures["feedback_pf"] == pytest.approx(feedback * 1e12, rel=1e-3)
+        assert figures["charge_balance_fc"] < 2.5
+        assert figures["residual_pct"] < 0.01
+        left = 35e-15 + post.LEAKAGE * post.OFFSET_AFTER_RELEASE
+        assert figures["baseline_offset_mv"] == pytest.approx(-left / feedback * 1e3, abs=2.5 * 1e-12 / feedback)
+        assert figures["detector_delay_small_ns"] == pytest.approx(15, abs=0.5)
+        assert figures["trigger_offset_v"] == pytest.approx(1.28, abs=2e-3)
+    clean = post.reset(str(tmp_path), VDD)
+    reset_tables(tmp_path, extra_fc=10, gate_shift=5e-3)
+    figures = post.reset(str(tmp_path), VDD)
+    assert figures["charge_balance_250_fc"] - clean["charge_balance_250_fc"] == pytest.approx(-10, abs=0.1)
+    assert figures["charge_balance_fc"] > 7.5
+    assert figures["gate_shift_mv"] == pytest.approx(5, rel=1e-3)
+
+
+def test_reset_recovery_counts_to_the_linear_range(tmp_path):
+    reset_tables(tmp_path)
+    figures = post.reset(str(tmp_path), VDD)
+    rise = post.CHARGE_START + 30e-9
+    event = 250 * post.MEV_CHARGE + post.LEAKAGE * 30e-9
+    expected = rise + (event - 25 * post.MEV_CHARGE) / (1.2e-6 - post.LEAKAGE) - post.CHARGE_START
+    assert figures["recovery_us"] == pytest.approx(expected * 1e6, rel=2e-3)
+
+
+def test_reset_refuses_a_current_that_was_not_saved(tmp_path):
+    reset_tables(tmp_path)
+    table = read_table(tmp_path / "reset_30.txt")
+    table["@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]"] = np.full_like(table["time"], 3e-9)
+    write_table(tmp_path / "reset_30.txt", table)
+    with pytest.raises(MeasurementError):
+        post.reset(str(tmp_path), VDD)
+    (tmp_path / "reset_75.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.reset(str(tmp_path), VDD)
