@@ -3,7 +3,7 @@ CONFIG := signoff/fagre.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: setup channel sim test signoff lock
+.PHONY: setup channel sim test signoff lock crossings mf-charge
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,3 +22,9 @@ signoff: setup
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+crossings: setup
+	signoff sim runs/crossings.toml step sink detector linearity channel --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high,sf,fs --samples 0
+
+mf-charge: setup
+	signoff sim runs/schematic.toml mf_charge --corner tt,slow_cold,fast_hot --samples 0

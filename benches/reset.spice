@@ -26,10 +26,9 @@ foreach energy 30 75 125 190 250
   alterparam energy=$energy
   reset
   save v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate)
-  save @m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]
   save @m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]
   tran 2n 24u 0 10n
-  wrdata reset_{$energy}.txt v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate) @m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]
+  wrdata reset_{$energy}.txt v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate) @m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]
 end
 delete all
 

@@ -29,6 +29,7 @@ TAIL_START = 5e-6
 RETURN_TOLERANCE = 0.01
 CHARGE_START = 1e-6
 DETECTOR_CAPACITANCE = 4e-12
+MF_CHARGE_ENERGIES = ("30", "75")
 RESET_COLUMNS = ("time", "v(out)", "v(in)", "v(reset)", "v(xdut.amp_out)", "v(xdut.xcsa.mf_gate)")
 MF_CURRENT = ".xmf.msky130_fd_pr__nfet_05v0_nvt[id]"
 SWITCH_CURRENT = ".xsw.msky130_fd_pr__pfet_g5v0d10v5[id]"
@@ -142,7 +143,7 @@ def _reset_event(table, vdd, start):
 def _column(table, suffix):
     names = [name for name in table if name.endswith(suffix)]
     if len(names) != 1:
-        raise MeasurementError(f"the reset table lacks {suffix}")
+        raise MeasurementError(f"the table lacks {suffix}")
     return table[names[0]]
 
 
@@ -178,10 +179,7 @@ def reset(folder, vdd):
         imbalance = float(energy) * MEV_CHARGE + LEAKAGE * (after - before) - drained - stored
         figures[f"charge_balance_{energy}_fc"] = imbalance * 1e15
         balances.append(abs(imbalance) * 1e15)
-        if energy in ("30", "75"):
-            figures[f"mf_charge_{energy}_fc"] = 1e15 * measure.charge(time, _column(table, MF_CURRENT), CHARGE_START, rise)
     figures["charge_balance_fc"] = max(balances)
-    figures["mf_charge_fc"] = abs(figures["mf_charge_75_fc"] - figures["mf_charge_30_fc"])
 
     # gate, offset and recovery after the largest event
     table = tables["250"]
@@ -216,6 +214,19 @@ def reset(folder, vdd):
     figures["detector_delay_small_ns"] = delays["small"]
     figures["detector_delay_full_ns"] = delays["full"]
     figures["detector_delay_spread_ns"] = abs(delays["small"] - delays["full"])
+    return figures
+
+
+def mf_charge(folder, vdd):
+    figures = {}
+    for energy in MF_CHARGE_ENERGIES:
+        table = read_table(_path(folder, f"mf_charge_{energy}.txt"), ("time", "v(reset)"))
+        rise, _ = _edges(table["time"], table["v(reset)"], vdd, CHARGE_START)
+        if len(rise) == 0:
+            raise MeasurementError(f"the {energy} MeV event started no reset")
+        current = _column(table, MF_CURRENT)
+        figures[f"mf_charge_{energy}_fc"] = 1e15 * measure.charge(table["time"], current, CHARGE_START, rise[0])
+    figures["mf_charge_fc"] = abs(figures["mf_charge_75_fc"] - figures["mf_charge_30_fc"])
     return figures
 
 
@@ -322,6 +333,7 @@ BENCHES = {
     "step": step,
     "linearity": linearity,
     "reset": reset,
+    "mf_charge": mf_charge,
     "channel": channel,
     "tail": tail,
     "power": power,

@@ -229,13 +229,19 @@ def test_reset_recovery_counts_to_the_linear_range(tmp_path):
     assert figures["recovery_us"] == pytest.approx(expected * 1e6, rel=2e-3)
 
 
-def test_reset_refuses_a_current_that_was_not_saved(tmp_path):
-    reset_tables(tmp_path)
-    table = read_table(tmp_path / "reset_30.txt")
-    table["@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]"] = np.full_like(table["time"], 3e-9)
-    write_table(tmp_path / "reset_30.txt", table)
+def test_mf_charge_integrates_to_the_trigger_and_refuses_an_unsaved_current(tmp_path):
+    time = np.arange(0, 1.5e-6, 0.5e-9)
+    column = "@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]"
+    for energy, excess, trigger in (("30", 2e-9, 1.2e-6), ("75", 6e-9, 1.1e-6)):
+        current = 3e-9 + excess * (time > post.CHARGE_START)
+        write_table(tmp_path / f"mf_charge_{energy}.txt", {"time": time, "v(reset)": VDD * (time > trigger), column: current})
+    figures = post.mf_charge(str(tmp_path), VDD)
+    assert figures["mf_charge_30_fc"] == pytest.approx(5e-9 * 0.2e-6 * 1e15, rel=0.02)
+    assert figures["mf_charge_75_fc"] == pytest.approx(9e-9 * 0.1e-6 * 1e15, rel=0.02)
+    assert figures["mf_charge_fc"] == pytest.approx(0.1, rel=0.05)
+    write_table(tmp_path / "mf_charge_30.txt", {"time": time, "v(reset)": VDD * (time > 1.2e-6), column: np.full_like(time, 3e-9)})
     with pytest.raises(MeasurementError):
-        post.reset(str(tmp_path), VDD)
-    (tmp_path / "reset_75.txt").unlink()
+        post.mf_charge(str(tmp_path), VDD)
+    (tmp_path / "mf_charge_75.txt").unlink()
     with pytest.raises(MeasurementError):
-        post.reset(str(tmp_path), VDD)
+        post.mf_charge(str(tmp_path), VDD)
