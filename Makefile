@@ -3,7 +3,7 @@ CONFIG := signoff/fagre.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: setup channel sim test signoff lock
+.PHONY: setup channel sim test signoff lock layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,3 +22,9 @@ signoff: setup
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+layout:
+	$(PYTHON) layout/csa.py
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/csa.gds doc/csa_layout.png

@@ -1,0 +1,516 @@
+import os
+import sys
+
+import klayout.db as db
+
+# restoring path and opening switch: name, kind, w, l, nf, drain, gate, source, body
+# nf > 1 is drawn as nf single-finger copies side by side
+SMALL_DEVICES = [
+    ("xm6", "pmos", 2, 0.5, 1, "mf_drain", "open_gate", "in", "in"),
+    ("xm8", "pmos", 1, 0.5, 1, "open_gate", "reset_b", "in", "in"),
+    ("xt5", "pmos", 2, 10, 1, "vss", "level", "mf_gate", "mf_gate"),
+    ("xt9", "pmos", 1, 0.5, 1, "mf_gate", "reset", "pullup", "vdd"),
+    ("xm7", "nmos", 1, 0.5, 1, "open_gate", "reset_b", "vss", "vss"),
+    ("xt8", "pmos", 1, 20, 1, "pullup", "pullup_bias", "vdd", "vdd"),
+    ("xt7", "pmos", 1, 20, 1, "pullup_bias", "pullup_bias", "vdd", "vdd"),
+    ("xt6", "nmos", 1, 20, 1, "pullup_bias", "nano_sink", "vss", "vss"),
+    ("xt4", "pmos", 2, 10, 1, "level", "level", "rep_gate", "rep_gate"),
+    ("xt1", "nmos", 1, 20, 1, "level", "nano_sink", "vss", "vss"),
+    ("xt2", "nmos", 6, 20, 1, "nano_sink", "nano_sink", "vss", "vss"),
+    ("xt3", "pmos", 1, 20, 1, "nano_sink", "nano", "vdd", "vdd"),
+    ("xr6", "pmos", 1, 20, 1, "rep_gate", "nano", "vdd", "vdd"),
+    ("xr5", "pmos", 20, 1, 1, "nano", "nano", "vdd", "vdd"),
+    ("xr4", "nmos", 5, 4, 1, "nano", "ibias", "vss", "vss"),
+    ("xr2", "nmos", 10, 4, 2, "vbl", "ibias", "vss", "vss"),
+]
+
+# Mf and its replica, drawn side by side inside one substrate ring
+MF_DEVICES = [
+    ("xmf", "nvt", 1, 20, 1, "mf_drain", "mf_gate", "out", "vss"),
+    ("xr3", "nvt", 1, 10, 1, "rep_gate", "rep_gate", "vbl", "vss"),
+]
+
+# top plate first, as in the schematic
+CBOOT_PLATES = ("amp_out", "mf_gate")
+
+PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b"]
+
+# channel tracks, bottom to top
+TRACKS = [
+    "vss", "in", "ncas", "fold", "fold_source", "nsink", "pbias", "amp_out", "vbl", "ibias", "nano",
+    "nano_sink", "pullup_bias", "pullup", "reset", "reset_b", "open_gate", "level", "rep_gate",
+    "mf_drain", "mf_gate", "out", "vdd",
+]
+WIDE_TRACKS = {"vdd": 1.2, "vss": 1.2}
+# extra space on each side of a track
+TRACK_CLEARANCE = {"in": 1.5}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "rpm": (86, 20), "polyres": (66, 13),
+}
+LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN_LAYERS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+# cut layer, size and spacing above each metal
+CUTS = {"li": ("mcon", 0.17, 0.19), "met1": ("via1", 0.15, 0.17),
+        "met2": ("via2", 0.2, 0.2), "met3": ("via3", 0.2, 0.2)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("csa")
+stubs = []
+# a group drawn with its terminals on the lower side can be mirrored about this height
+mirror = [None]
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def flip(y):
+    return y if mirror[0] is None else 2 * mirror[0] - y
+
+
+def box(layer, x1, y1, x2, y2):
+    index = layout.layer(*LAYERS[layer])
+    y1, y2 = flip(y1), flip(y2)
+    top.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def label(metal, text, x, y, size=0.5):
+    box_pin = db.Box(nm(x - size / 2), nm(y - size / 2), nm(x + size / 2), nm(y + size / 2))
+    top.shapes(layout.layer(*PIN_LAYERS[metal])).insert(box_pin)
+    top.shapes(layout.layer(*LABEL_LAYERS[metal])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+    y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def via_stack(x1, y1, x2, y2, bottom, upper):
+    first, last = METALS.index(bottom), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        box(metal, x1, y1, x2, y2)
+    for metal in METALS[first:last]:
+        cut, size, space = CUTS[metal]
+        cuts(cut, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, size, space)
+
+
+def contact_column(x, y1, y2, strip=0.29):
+    # diffusion or tap strip to met1
+    cuts("licon", x - 0.085, y1 + 0.1, x + 0.085, y2 - 0.1, 0.17, 0.17)
+    box("li", x - 0.125, y1 + 0.02, x + 0.125, y2 - 0.02)
+    cuts("mcon", x - 0.085, y1 + 0.1, x + 0.085, y2 - 0.1, 0.17, 0.19)
+    box("met1", x - strip / 2, y1 + 0.04, x + strip / 2, y2 - 0.04)
+
+
+def poly_contact(x1, y1, x2, y2):
+    # poly pad or bar to met1
+    cuts("licon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.17)
+    box("npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    box("li", x1, y1, x2, y2)
+    cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
+    box("met1", x1, y1, x2, y2)
+
+
+def implants(kind, x1, y1, x2, y2):
+    box("psdm" if kind == "pmos" else "nsdm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    if kind == "nvt":
+        box("lvtn", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
+
+
+def stub(net, x, y, side, width=0.4):
+    # side "a" runs up on met1 from below the channel, "b" runs down on met3 from above it
+    stubs.append((net, x, flip(y), side, width))
+
+
+# fingers stand vertically, with the gate bar above and the source and drain rails 1 and 2 um below
+def mos_row(x0, yb, kind, w, l, nf, first="s", sd=0.5, dummy=False):
+    kinds = []
+    for i in range(nf + 1):
+        kinds.append(first if i % 2 == 0 else ("d" if first == "s" else "s"))
+    if dummy:
+        kinds = ["x"] + kinds + ["x"]
+    pitch = sd + l
+    right = x0 + len(kinds) * sd + (len(kinds) - 1) * l
+    box("diff", x0, yb, right, yb + w)
+    implants(kind, x0, yb, right, yb + w)
+    centers = [x0 + i * pitch + sd / 2 for i in range(len(kinds))]
+    gates = [(x0 + sd + i * pitch, x0 + sd + i * pitch + l) for i in range(len(kinds) - 1)]
+    real = gates[1:-1] if dummy else gates
+    for gx1, gx2 in real:
+        box("poly", gx1, yb - 0.3, gx2, yb + w + 1.0)
+    bar = (real[0][0], yb + w + 0.5, real[-1][1], yb + w + 1.0)
+    box("poly", *bar)
+    poly_contact(*bar)
+    if dummy:
+        # end dummies with gate, outer diffusion and neighbouring source tied together in li
+        for gate, strips in ((gates[0], (0, 1)), (gates[-1], (-2, -1))):
+            box("poly", gate[0], yb - 1.1, gate[1], yb + w + 0.2)
+            middle = (gate[0] + gate[1]) / 2
+            box("licon", middle - 0.085, yb - 0.935, middle + 0.085, yb - 0.765)
+            box("npc", middle - 0.185, yb - 1.035, middle + 0.185, yb - 0.665)
+            a, b = centers[strips[0]], centers[strips[1]]
+            box("li", a - 0.125, yb - 1.1, b + 0.125, yb - 0.6)
+            for c in (a, b):
+                box("li", c - 0.125, yb - 1.1, c + 0.125, yb + 0.1)
+    rails = {"s": yb - 1.0, "d": yb - 2.0}
+    for c, k in zip(centers, kinds):
+        cuts("licon", c - 0.085, yb + 0.1, c + 0.085, yb + w - 0.1, 0.17, 0.17)
+        box("li", c - 0.125, yb + 0.02, c + 0.125, yb + w - 0.02)
+        if k == "x":
+            continue
+        cuts("mcon", c - 0.085, yb + 0.1, c + 0.085, yb + w - 0.1, 0.17, 0.19)
+        box("met1", c - 0.145, rails[k] - 0.25, c + 0.145, yb + w - 0.04)
+        box("via1", c - 0.075, rails[k] - 0.075, c + 0.075, rails[k] + 0.075)
+    strips = {k: [c for c, kk in zip(centers, kinds) if kk == k] for k in "sd"}
+    return {"left": x0, "right": right, "bar": bar, "rails": rails, "strips": strips,
+            "top": yb + w + 1.0, "bottom": yb - 2.25}
+
+
+def rail(row, terminal, x):
+    y = row["rails"][terminal]
+    xs = row["strips"][terminal] + [x]
+    box("met2", min(xs) - 0.2, y - 0.25, max(xs) + 0.2, y + 0.25)
+    via_stack(x - 0.25, y - 0.25, x + 0.25, y + 0.25, "met1", "met2")
+
+
+def trunk(x, y1, y2):
+    box("met1", x - 0.2, y1, x + 0.2, y2)
+
+
+# tap ring in li, with its n-well for kind "n"; pins sit on the side facing the channel
+def ring(x1, y1, x2, y2, kind, pins=()):
+    t = 0.6
+    for bx in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+        box("tap", *bx)
+        box("li", *bx)
+    for y in (y1 + t / 2, y2 - t / 2):
+        cuts("licon", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085, 0.17, 0.33)
+    for x in (x1 + t / 2, x2 - t / 2):
+        cuts("licon", x - 0.085, y1 + t + 0.2, x + 0.085, y2 - t - 0.2, 0.17, 0.33)
+    implant = "nsdm" if kind == "n" else "psdm"
+    for bx in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+        box(implant, bx[0] - 0.2, bx[1] - 0.2, bx[2] + 0.2, bx[3] + 0.2)
+    if kind == "n":
+        box("nwell", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
+    for net, x, side in pins:
+        y = y2 - t / 2 if side == "a" else y1 + t / 2
+        cuts("mcon", x - 0.2, y - 0.2, x + 0.2, y + 0.2, 0.17, 0.19)
+        box("met1", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        if side == "a":
+            stub(net, x, y, "a")
+        else:
+            via_stack(x - 0.25, y - 0.25, x + 0.25, y + 0.25, "met1", "met3")
+            stub(net, x, y, "b")
+
+
+# one finger, every terminal brought down to a met3 stub
+def small_device(x0, yb, kind, w, l, drain, gate, source, body, tap=True):
+    sd = 1.0
+    yd = yb + 2.0
+    right = x0 + 2 * sd + l
+    box("diff", x0, yd, right, yd + w)
+    implants(kind, x0, yd, right, yd + w)
+    gx1, gx2 = x0 + sd, x0 + sd + l
+    box("poly", gx1, yd - 1.0, gx2, yd + w + 0.3)
+    gc = (gx1 + gx2) / 2
+    poly_contact(gc - 0.165, yd - 0.915, gc + 0.165, yd - 0.585)
+    pins = [(source, x0 + sd / 2, yd + w / 2), (gate, gc, yd - 0.75), (drain, right - sd / 2, yd + w / 2)]
+    for x in (x0 + sd / 2, right - sd / 2):
+        contact_column(x, yd, yd + w)
+    edge = right
+    if tap:
+        # tap beside the drain and along the top, so no diffusion is far from it
+        tx1, tx2 = right + 0.8, right + 1.4
+        ty1, ty2 = yd + w + 0.8, yd + w + 1.4
+        implant = "nsdm" if kind == "pmos" else "psdm"
+        for bx in ((tx1, yd, tx2, ty2), (x0, ty1, tx2, ty2)):
+            box("tap", *bx)
+            box(implant, bx[0] - 0.2, bx[1] - 0.2, bx[2] + 0.2, bx[3] + 0.2)
+            box("li", bx[0] + 0.1, bx[1] + 0.1, bx[2] - 0.1, bx[3] - 0.1)
+        cuts("licon", x0 + 0.2, ty1 + 0.215, tx1 - 0.2, ty2 - 0.215, 0.17, 0.33)
+        contact_column((tx1 + tx2) / 2, yd, ty2)
+        pins.append((body, (tx1 + tx2) / 2, yd + 0.5))
+        edge = tx2
+        if kind == "pmos":
+            box("nwell", x0 - 0.5, yd - 0.5, tx2 + 0.5, ty2 + 0.5)
+            edge = tx2 + 0.5
+    for net, x, y in pins:
+        box("met1", x - 0.145, yb, x + 0.145, y)
+        via_stack(x - 0.2, yb, x + 0.2, yb + 0.5, "met1", "met3")
+        stub(net, x, yb + 0.25, "b")
+    return edge
+
+
+def mim_unit(x, y, size):
+    # The top plate is contacted in the middle only, because met4 over the whole unit
+    # adds its overlap with the bottom plate to the node as wiring capacitance.
+    box("capm", x, y, x + size, y + size)
+    middle_x, middle_y = x + size / 2, y + size / 2
+    cuts("via3", middle_x - 1.0, middle_y - 1.0, middle_x + 1.0, middle_y + 1.0, 0.2, 0.4)
+    box("met4", middle_x - 1.2, middle_y - 1.2, middle_x + 1.2, middle_y + 1.2)
+    return middle_x, middle_y
+
+
+# 2 by 2 units inside a ring of dummy units on vss, all connections leaving on the lower side
+def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0):
+    low = "met3" if side == "b" else "met1"
+    pitch = size + gap
+    margin = 1.5
+    span = 4 * size + 3 * gap
+    x2, y2 = x0 + span + 2 * margin, y0 + span + 2 * margin
+    ux = [x0 + margin + i * pitch for i in range(4)]
+    uy = [y0 + margin + j * pitch for j in range(4)]
+    inner = (ux[1] - 0.5, uy[1] - 0.5, ux[2] + size + 0.5, uy[2] + size + 0.5)
+    box("met3", *inner)
+    # dummy frame, the inner plate's outline plus 2 um cut out
+    box("met3", x0, y0, x2, inner[1] - 2.0)
+    box("met3", x0, inner[3] + 2.0, x2, y2)
+    box("met3", x0, y0, inner[0] - 2.0, y2)
+    box("met3", inner[2] + 2.0, y0, x2, y2)
+    centres = {}
+    for i in range(4):
+        for j in range(4):
+            cx, cy = mim_unit(ux[i], uy[j], size)
+            centres[i, j] = (cx, cy)
+            if 1 <= i <= 2 and 1 <= j <= 2:
+                continue
+            # dummy top plate tied to the frame at the outer margin
+            if j == 0:
+                land = (cx - 0.25, y0 + 0.3, cx + 0.25, y0 + 0.8)
+            elif j == 3:
+                land = (cx - 0.25, y2 - 0.8, cx + 0.25, y2 - 0.3)
+            elif i == 0:
+                land = (x0 + 0.3, cy - 0.25, x0 + 0.8, cy + 0.25)
+            else:
+                land = (x2 - 0.8, cy - 0.25, x2 - 0.3, cy + 0.25)
+            box("met4", min(cx - 0.25, land[0]), min(cy - 0.25, land[1]), max(cx + 0.25, land[2]), max(cy + 0.25, land[3]))
+            via_stack(*land, "met3", "met4")
+    xc = (ux[1] + size + ux[2]) / 2
+    yc = (uy[1] + size + uy[2]) / 2
+    for j in (1, 2):
+        box("met4", centres[1, j][0], centres[1, j][1] - 0.25, centres[2, j][0], centres[1, j][1] + 0.25)
+    # top plate leaves through the gap between the two lower dummies
+    exit_y = y0 - 3.0
+    box("met4", xc - 0.25, exit_y, xc + 0.25, centres[1, 2][1] + 0.25)
+    via_stack(xc - 0.5, exit_y, xc + 0.5, exit_y + 1.0, low, "met4")
+    stub(top_net, xc, exit_y + 0.5, side)
+    # bottom plate drops to met2 in the central gap and runs out under the frame
+    via_stack(xc - 0.5, yc - 0.5, xc + 0.5, yc + 0.5, "met2", "met3")
+    bx = xc - 4.0
+    box("met2", bx - 0.25, yc - 0.25, xc, yc + 0.25)
+    box("met2", bx - 0.25, exit_y, bx + 0.25, yc + 0.25)
+    via_stack(bx - 0.5, exit_y, bx + 0.5, exit_y + 1.0, "met2" if side == "b" else "met1", "met3")
+    stub(bottom_net, bx, exit_y + 0.5, side)
+    # dummy frame to vss
+    vx = xc + 4.0
+    box("met3", vx - 0.5, exit_y, vx + 0.5, y0 + 1.0)
+    if side == "a":
+        via_stack(vx - 0.5, exit_y, vx + 0.5, exit_y + 1.0, "met1", "met3")
+    stub("vss", vx, exit_y + 0.5, side)
+    return x2
+
+
+def single_mim(x0, y0, size, top_net, bottom_net):
+    box("met3", x0, y0, x0 + size + 4.0, y0 + size + 1.0)
+    xc, yc = mim_unit(x0 + 3.0, y0 + 0.5, size)
+    box("met4", xc - 0.25, yc, xc + 0.25, y0 + size + 4.0)
+    via_stack(xc - 0.5, y0 + size + 3.0, xc + 0.5, y0 + size + 4.0, "met1", "met4")
+    stub(top_net, xc, y0 + size + 3.5, "a")
+    box("met3", x0 + 0.5, y0 + size + 1.0, x0 + 1.5, y0 + size + 4.0)
+    via_stack(x0 + 0.5, y0 + size + 3.0, x0 + 1.5, y0 + size + 4.0, "met1", "met3")
+    stub(bottom_net, x0 + 1.0, y0 + size + 3.5, "a")
+    return x0 + size + 4.0
+
+
+# Magic reports the length of the poly-resistor marker, so l is drawn on that layer.
+def poly_resistor(x0, y0, w, l, left_net, right_net):
+    head = 2.3
+    box("poly", x0 - head, y0, x0 + l + head, y0 + w)
+    box("polyres", x0, y0, x0 + l, y0 + w)
+    box("rpm", x0 - head - 0.2, y0 - 0.2, x0 + l + head + 0.2, y0 + w + 0.2)
+    box("psdm", x0 - head - 0.11, y0 - 0.11, x0 + l + head + 0.11, y0 + w + 0.11)
+    box("npc", x0 - head - 0.095, y0 - 0.095, x0 + l + head + 0.095, y0 + w + 0.095)
+    for net, xa in ((left_net, x0 - 2.18), (right_net, x0 + l + 0.18)):
+        # the resistor's contacts are 2.0 by 0.19 um slots
+        count = int((w - 0.4 - 0.19) / 0.71) + 1
+        start = y0 + w / 2 - ((count - 1) * 0.71 + 0.19) / 2
+        for k in range(count):
+            box("licon", xa, start + k * 0.71, xa + 2.0, start + k * 0.71 + 0.19)
+        box("li", xa - 0.08, y0 + 0.1, xa + 2.08, y0 + w - 0.1)
+        cuts("mcon", xa + 0.1, y0 + 0.2, xa + 1.9, y0 + w - 0.2, 0.17, 0.19)
+        box("met1", xa - 0.05, y0 + 0.1, xa + 2.05, y0 + w - 0.1)
+        stub(net, xa + 1.0, y0 + w - 0.5, "a")
+
+
+# alternate rows are mirrored, so each terminal's centroid is the group's centre
+def centroid_group(x, yb, kind, w, l, rows, per_row, drain, gate, source):
+    built = []
+    y = yb
+    for r in range(rows):
+        first = "s" if r % 2 == 0 else "d"
+        row = mos_row(x, y, kind, w, l, per_row, first=first)
+        built.append(row)
+        y = row["top"] + 3.0
+    right = built[0]["right"]
+    for row in built:
+        rail(row, "s", x - 1.0)
+        rail(row, "d", right + 2.0)
+        box("met1", row["bar"][2], row["bar"][1], right + 1.2, row["bar"][3])
+    top_y = built[-1]["top"] + 3.0
+    trunk(x - 1.0, built[0]["rails"]["s"], top_y)
+    trunk(right + 1.0, built[0]["bar"][1], top_y)
+    trunk(right + 2.0, built[0]["rails"]["d"], top_y)
+    stub(source, x - 1.0, top_y, "a")
+    stub(gate, right + 1.0, top_y, "a")
+    stub(drain, right + 2.0, top_y, "a")
+    return x - 2.5, built[0]["bottom"] - 1.5, right + 3.5, built[-1]["top"] + 1.5
+
+
+# row A, below the channel
+
+# input device with its replica, n-well ring on vdd and substrate ring on vss
+x = 4.0
+yb = 5.0
+xm1 = mos_row(x, yb, "pmos", 20, 0.5, 50, dummy=True)
+rail(xm1, "s", x - 1.0)
+rail(xm1, "d", xm1["right"] + 1.0)
+xr1 = mos_row(xm1["right"] + 3.0, yb, "pmos", 20, 0.5, 1)
+rail(xr1, "s", xr1["right"] + 1.0)
+rail(xr1, "d", xr1["right"] + 2.0)
+row_top = xm1["top"]
+trunk(x - 1.0, xm1["rails"]["s"], row_top + 3.0)
+trunk(xm1["right"] + 1.0, xm1["rails"]["d"], row_top + 3.0)
+trunk(xr1["right"] + 1.0, xr1["rails"]["s"], row_top + 3.0)
+trunk(xr1["right"] + 2.0, xr1["rails"]["d"], row_top + 3.0)
+stub("vdd", x - 1.0, row_top + 3.0, "a")
+stub("fold", xm1["right"] + 1.0, row_top + 3.0, "a")
+stub("vdd", xr1["right"] + 1.0, row_top + 3.0, "a")
+stub("vbl", xr1["right"] + 2.0, row_top + 3.0, "a")
+gate_x = (xm1["bar"][0] + xm1["bar"][2]) / 2
+stub("in", gate_x, xm1["bar"][3] - 0.25, "a")
+xr1_gate = (xr1["bar"][0] + xr1["bar"][2]) / 2
+stub("vbl", xr1_gate, xr1["bar"][3] - 0.25, "a")
+n1 = (x - 2.5, xm1["bottom"] - 1.5, xr1["right"] + 3.5, row_top + 1.5)
+ring(*n1, "n", pins=[("vdd", x + 3.0, "a")])
+p1 = (n1[0] - 2.0, n1[1] - 2.0, n1[2] + 2.0, n1[3] + 2.0)
+ring(*p1, "p", pins=[("vss", x + 6.0, "a")])
+
+# bootstrap capacitor, mirrored so that its terminals leave upwards
+x = p1[2] + 4.0
+unit = 13.5
+mirror[0] = (4 * unit + 3 * 3.0 + 3.0 + yb - 3.0) / 2
+x = mim_array(x, 0.0, unit, *CBOOT_PLATES, side="a")
+mirror[0] = None
+
+# output cascode, one row
+x = x + 4.0
+xm3 = mos_row(x, yb, "nmos", 10, 1, 5)
+rail(xm3, "s", x - 1.0)
+rail(xm3, "d", xm3["right"] + 1.0)
+trunk(x - 1.0, xm3["rails"]["s"], xm3["top"] + 3.0)
+trunk(xm3["right"] + 1.0, xm3["rails"]["d"], xm3["top"] + 3.0)
+stub("fold", x - 1.0, xm3["top"] + 3.0, "a")
+stub("amp_out", xm3["right"] + 1.0, xm3["top"] + 3.0, "a")
+stub("ncas", (xm3["bar"][0] + xm3["bar"][2]) / 2, xm3["bar"][3] - 0.25, "a")
+p3 = (x - 2.5, xm3["bottom"] - 1.5, xm3["right"] + 2.5, xm3["top"] + 1.5)
+ring(*p3, "p", pins=[("vss", x + 2.0, "a")])
+
+
+# load, two mirrored rows in its own well
+x = p3[2] + 5.0
+n5 = centroid_group(x, yb, "pmos", 20, 4, 2, 5, "amp_out", "pbias", "vdd")
+ring(*n5, "n", pins=[("vdd", x + 2.0, "a")])
+
+# fold sink, five rows of five fingers
+x = n5[2] + 4.0
+p2 = centroid_group(x, yb, "nmos", 4, 4, 5, 5, "fold", "nsink", "fold_source")
+ring(*p2, "p", pins=[("vss", x + 2.0, "a")])
+
+# degeneration resistor
+x = p2[2] + 5.0
+poly_resistor(x, yb, 25, 61, "fold_source", "vss")
+x = x + 61 + 8.0
+
+# dominant-pole capacitor
+single_mim(x, yb, 25, "amp_out", "vss")
+
+# channel above row A
+row_a_top = max(s[2] for s in stubs if s[3] == "a") + 2.0
+track_y = {}
+y = row_a_top
+for net in TRACKS:
+    width = WIDE_TRACKS.get(net, 0.4)
+    clearance = TRACK_CLEARANCE.get(net, 0.0)
+    y += clearance
+    track_y[net] = (y + width / 2, width)
+    y += width + 0.5 + clearance
+row_b = y + 2.0
+
+# row B, above the channel
+x = 2.0
+x = mim_array(x, row_b + 4.0, 11, "in", "out") + 4.0
+
+# Mf ring
+ring_x1 = x
+x += 2.0
+for name, kind, w, l, nf, drain, gate, source, body in MF_DEVICES:
+    x = small_device(x, row_b + 1.5, kind, w, l, drain, gate, source, body, tap=False) + 3.0
+mf_ring = (ring_x1, row_b + 1.0, x, row_b + 8.0)
+ring(*mf_ring, "p", pins=[("vss", ring_x1 + 1.0, "b")])
+x += 4.0
+
+# restoring path and opening switch, one slot per finger
+for name, kind, w, l, nf, drain, gate, source, body in SMALL_DEVICES:
+    for finger in range(nf):
+        x = small_device(x, row_b, kind, w / nf, l, drain, gate, source, body) + 3.0
+
+# channel tracks with the stubs that land on them
+for net in TRACKS:
+    xs = [s[1] for s in stubs if s[0] == net]
+    if not xs:
+        continue
+    y, width = track_y[net]
+    left = min(xs) - 1.0
+    if net in PORTS:
+        label("met2", net, left + 0.5, y, size=min(width, 0.4))
+    box("met2", left, y - width / 2, max(xs) + 1.0, y + width / 2)
+
+for net, x, y, side, width in stubs:
+    ty = track_y[net][0]
+    if side == "a":
+        box("met1", x - width / 2, y, x + width / 2, ty + 0.2)
+        box("via1", x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
+    else:
+        box("met3", x - width / 2, ty - 0.2, x + width / 2, y)
+        box("via2", x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+
+# stubs of different nets must not share a column where they overlap in height
+for i, (net, x, y, side, width) in enumerate(stubs):
+    for other, x2, y2, side2, width2 in stubs[i + 1:]:
+        if net == other or side != side2 or abs(x - x2) >= (width + width2) / 2 + 0.3:
+            continue
+        span = sorted((y, track_y[net][0]))
+        span2 = sorted((y2, track_y[other][0]))
+        if span[0] < span2[1] and span2[0] < span[1]:
+            sys.exit(f"stubs of {net} and {other} collide at x = {x:.2f}")
+
+# everything is 5 V
+bounds = top.bbox()
+box("hvi", bounds.left * 0.001 - 1.0, bounds.bottom * 0.001 - 1.0, bounds.right * 0.001 + 1.0, bounds.top * 0.001 + 1.0)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/csa.gds")
