@@ -3,28 +3,34 @@ CONFIG := signoff/fagre.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: setup channel sim test signoff lock crossings mf-charge
+.PHONY: setup channel sim test signoff lock crossings mf-charge layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-channel: setup
+channel: setup layout
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-crossings: setup
+crossings: setup layout
 	signoff sim runs/crossings.toml step sink detector linearity channel --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high,sf,fs --samples 0
 
 mf-charge: setup
 	signoff sim runs/schematic.toml mf_charge --corner tt,slow_cold,fast_hot --samples 0
+
+layout:
+	$(PYTHON) layout/csa.py
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/csa.gds doc/csa_layout.png
