@@ -8,7 +8,9 @@ icharge 0 in pulse(0 {energy*8.852u} 1u 1n 1n 4n 1)
 * detector probe, thresholds and delays against a driven output
 .param probe_low=1.0 probe_edge=5n
 vprobe_vbl probe_vbl 0 {vdd-1.0}
-vprobe probe_drive 0 pwl(0 {vdd-1.0} 2u {vdd-1.0} {2u+probe_edge} {probe_low} 20u {probe_low})
+vprobe probe_drive probe_climb pwl(0 {vdd-1.0} 2u {vdd-1.0} {2u+probe_edge} {probe_low} 20u {probe_low})
+.param climb_on=0 climb_below=0.15 climb_rate=1e6
+vprobe_climb probe_climb 0 pwl(0 0 3u 0 4u {climb_on*(vdd-1.0-climb_below-probe_low)} {4u+(climb_below+0.05)/climb_rate} {climb_on*(vdd-0.95-probe_low)})
 rprobe probe_drive probe_out 100
 xprobe vdd 0 probe_out probe_vbl vref ibias probe_reset probe_reset_b saturation_detector
 cprobe probe_out 0 40f
@@ -46,5 +48,23 @@ alterparam probe_low=0.45
 reset
 tran 0.2n 2.5u 0 0.2n
 wrdata probe_full.txt v(probe_out) v(probe_reset) v(probe_vbl)
+
+* probe: release level from a slow climb after a full trigger, then delays at the sink's ramp rates
+alterparam climb_on=1
+alterparam climb_rate=0.01e6
+reset
+tran 10n 26u 0 10n
+wrdata probe_release.txt v(probe_out) v(probe_reset) v(probe_vbl)
+
+alterparam climb_below=1.0
+alterparam climb_rate=0.96e6
+reset
+tran 0.2n 6u 0 0.2n
+wrdata probe_climb_slow.txt v(probe_out) v(probe_reset) v(probe_vbl)
+
+alterparam climb_rate=1.57e6
+reset
+tran 0.2n 5.5u 0 0.2n
+wrdata probe_climb_fast.txt v(probe_out) v(probe_reset) v(probe_vbl)
 .endc
 .end

@@ -6,100 +6,140 @@ xmpbias pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 nf=1 ad=1.45 as
 
 * vref over r0
 xmt1 t1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua tail
-xmi1a n1 vref t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ well at tail, headroom at 0.6 v input
-xmi1b g0 v0 t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ well at tail, headroom at 0.6 v input
-xml1a n1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 ua mirror
-xml1b g0 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 ua mirror
-xc1 g0 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole
+xmi1a n1 vref t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ offset counts 2.1 times at the trigger
+xmi1b g0 v0 t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xmi1a
+xml1a n1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long load, its offset divided by the pair's gain
+xml1b g0 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml1a
+xc1 g0 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole
 xm0 pg g0 v0 vss sky130_fd_pr__nfet_05v0_nvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ native, gate stays below the input tail
-xr0a v0 r0a vss sky130_fd_pr__res_high_po w=0.5 l=30 $ r0 is 15 units
-xr0b r0a r0b vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit 0.5 x 30 um
-xr0c r0b r0c vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0d r0c r0d vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0e r0d r0e vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0f r0e r0f vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0g r0f r0g vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0h r0g r0h vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0i r0h r0i vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0j r0i r0j vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0k r0j r0k vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0l r0k r0l vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0m r0l r0m vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0n r0m r0n vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xr0o r0n vss vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
+xr001 v0 r001 vss sky130_fd_pr__res_high_po w=1 l=60 $ r0 is 15 units
+xr002 r001 r002 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr003 r002 r003 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr004 r003 r004 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr005 r004 r005 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr006 r005 r006 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr007 r006 r007 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr008 r007 r008 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr009 r008 r009 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr010 r009 r010 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr011 r010 r011 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr012 r011 r012 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr013 r012 r013 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr014 r013 r014 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr015 r014 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 
-* threshold string current
-xmp0 pg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low vsg, near vdd - vbl
-xmp1 top pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of vref/r0
+* degenerated string current copy
+xrd001 vdd rd001 vss sky130_fd_pr__res_high_po w=1 l=60 $ 0.32 v of degeneration
+xrd002 rd001 rd002 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd003 rd002 rd003 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd004 rd003 rd004 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd005 rd004 rd005 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd006 rd005 rd006 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd007 rd006 rd007 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd008 rd007 sp0 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xmp0 pg pg sp0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ large area, its offset divided by the 0.4 v of drop
+xrd101 vdd rd101 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rd0
+xrd102 rd101 rd102 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd103 rd102 rd103 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd104 rd103 rd104 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd105 rd104 rd105 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd106 rd105 rd106 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd107 rd106 rd107 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd108 rd107 sp1 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xmp1 top pg sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of vref/r0 into the string
 
-* threshold string
-xrs01 top s01 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ release tap at 8 units
-xrs02 s01 s02 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit 0.5 x 30 um
-xrs03 s02 s03 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs04 s03 s04 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs05 s04 s05 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs06 s05 s06 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs07 s06 s07 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs08 s07 vrel vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs09 vrel s09 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ trigger tap at 32 units
-xrs10 s09 s10 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit 0.5 x 30 um
-xrs11 s10 s11 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs12 s11 s12 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs13 s12 s13 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs14 s13 s14 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs15 s14 s15 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs16 s15 s16 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs17 s16 s17 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs18 s17 s18 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs19 s18 s19 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs20 s19 s20 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs21 s20 s21 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs22 s21 s22 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs23 s22 s23 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs24 s23 s24 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs25 s24 s25 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs26 s25 s26 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs27 s26 s27 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs28 s27 s28 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs29 s28 s29 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs30 s29 s30 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs31 s30 s31 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
-xrs32 s31 vtrig vss sky130_fd_pr__res_high_po w=0.5 l=30 $ unit
+* threshold string, trigger tap at 32 units
+xrs01 top rs01 vss sky130_fd_pr__res_high_po w=1 l=60 $ 32 units of r0/15
+xrs02 rs01 rs02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs03 rs02 rs03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs04 rs03 rs04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs05 rs04 rs05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs06 rs05 rs06 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs07 rs06 rs07 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs08 rs07 rs08 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs09 rs08 rs09 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs10 rs09 rs10 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs11 rs10 rs11 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs12 rs11 rs12 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs13 rs12 rs13 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs14 rs13 rs14 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs15 rs14 rs15 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs16 rs15 rs16 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs17 rs16 rs17 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs18 rs17 rs18 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs19 rs18 rs19 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs20 rs19 rs20 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs21 rs20 rs21 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs22 rs21 rs22 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs23 rs22 rs23 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs24 rs23 rs24 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs25 rs24 rs25 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs26 rs25 rs26 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs27 rs26 rs27 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs28 rs27 rs28 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs29 rs28 rs29 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs30 rs29 rs30 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs31 rs30 rs31 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrs32 rs31 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xctrig vtrig vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ holds the tap against kickback
-xcff top vtrig sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bypasses the string pole in the buffer loop
+xcff top vtrig sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ outweighs the top node, so the string pole stays out of the loop
 
 * string top held at vbl
-xmfa fa top vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched level shifters
-xmfb fb vbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched level shifters
-xmsa fa ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua
-xmsb fb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua
+xmfa fa top vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched level shifters
+xmfb fb vbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmfa
+xmsa fa ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, about 2 ua
+xmsb fb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmsa
 xmt2 t2 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua tail
-xmi2a n2 fa t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xmi2b
-xmi2b g2 fb t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low offset, low gm for compensation
-xml2a n2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 ua mirror
-xml2b g2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 ua mirror
-xmbot vtrig g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 ua at the mirror density
-xcc g2 cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ miller, string pole lies above
-xrz1 cz rz vss sky130_fd_pr__res_high_po w=0.5 l=30 $ moves the miller zero into the left half plane
-xrz2 rz vtrig vss sky130_fd_pr__res_high_po w=0.5 l=30 $ two units, about 2/gm of xmbot
+xmi2a n2 fa t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ large area, low offset
+xmi2b g2 fb t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xmi2a
+xml2a n2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long load
+xml2b g2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml2a
+xmbot vtrig g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks the string current
+xcc g2 cz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ miller, sets the top loop crossover
+xrz1 cz vtrig vss sky130_fd_pr__res_high_po w=1 l=180 $ three units, moves the miller zero into the left half plane
 
 * trigger comparator
-xmt3 t3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 ua tail
-xmi3a x out t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion, small overdrive switches it
-xmi3b n3 vtrig t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmi3a
-xml3b n3 n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 ua, fast mirror
-xml3a x n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xml3b
+xmt3 t3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail
+xmi3a x out t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, offset at most 2 mv
+xmi3b n3 vtrig t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi3a
+xml3b n3 n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xml3a x n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml3b
 xmx1p set_b x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up lowers the threshold
-xmx1n set_b x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, x swings to about 1.8 v at 3.0 v
+xmx1n set_b x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
 
-* release comparator
-xmt4 t4 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua tail
-xmi4a n4 out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmi4b
-xmi4b y vrel t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow ramp, low current
-xml4a n4 n4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xml4b y n4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xml4a
-xmy1p clear_b y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-xmy1n clear_b y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+* release tail, four copies of the string current
+xrd201 vdd rd201 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rd0
+xrd202 rd201 rd202 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd203 rd202 rd203 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd204 rd203 rd204 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd205 rd204 rd205 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd206 rd205 rd206 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd207 rd206 rd207 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrd208 rd207 sp2 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xmp2 nt pg sp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches xmp0
+xmnt nt nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode
+xmt4a t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+xmt4b t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+xmt4c t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+xmt4d t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+
+* release comparator, out against vbl with a built-in offset
+* ra carries 4 ua at the balance, 27 mv, and the body effect of xmi4b adds the rest of the 35 mv.
+* No buffer of vbl lies in this path, so the release spread is the pair's alone.
+xmi4a n4a out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, out side
+xmi4b n4b vbl s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi4a
+xra1 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ three units in parallel
+xra2 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra3 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xml4a n4a n4a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, fast and low gain
+xml4b n4b n4b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml4a
+xmt5 t5 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output stage tail
+xmi5a y n4a t5 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output stage
+xmi5b n5 n4b t5 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmi5a
+xml5b n5 n5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xml5a y n5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml5b
+xmy1p clear_b y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak copy of xml5a, trips before the balance and tracks it
+xmy1n clear_b ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pull-down
 
 * set-reset latch
 xmq1 q set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum nand
@@ -122,6 +162,7 @@ xmd3n qii qi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 xmd4p reset_b qii vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 ff in under 2 ns
 xmd4n reset_b qii vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ falls faster than the pull-up
 
+
 * wiring
 cw_out out vss 10f
 cw_vbl vbl vss 5f
@@ -133,8 +174,10 @@ cw_n1 n1 vss 2f
 cw_g0 g0 vss 3f
 cw_v0 v0 vss 3f
 cw_pg pg vss 5f
+cw_sp0 sp0 vss 2f
+cw_sp1 sp1 vss 2f
+cw_sp2 sp2 vss 2f
 cw_top top vss 5f
-cw_vrel vrel vss 5f
 cw_vtrig vtrig vss 5f
 cw_fa fa vss 3f
 cw_fb fb vss 3f
@@ -142,13 +185,17 @@ cw_t2 t2 vss 2f
 cw_n2 n2 vss 2f
 cw_g2 g2 vss 3f
 cw_cz cz vss 2f
-cw_rz rz vss 2f
 cw_t3 t3 vss 2f
 cw_n3 n3 vss 2f
 cw_x x vss 3f
 cw_set_b set_b vss 3f
-cw_t4 t4 vss 2f
-cw_n4 n4 vss 2f
+cw_nt nt vss 3f
+cw_t4 t4 vss 3f
+cw_s4 s4 vss 2f
+cw_n4a n4a vss 3f
+cw_n4b n4b vss 3f
+cw_t5 t5 vss 2f
+cw_n5 n5 vss 2f
 cw_y y vss 3f
 cw_clear_b clear_b vss 3f
 cw_q q vss 3f
@@ -161,49 +208,71 @@ cw_reset reset vss 10f
 cw_reset_b reset_b vss 10f
 
 * resistor taps
-cw_r0a r0a vss 2f
-cw_r0b r0b vss 2f
-cw_r0c r0c vss 2f
-cw_r0d r0d vss 2f
-cw_r0e r0e vss 2f
-cw_r0f r0f vss 2f
-cw_r0g r0g vss 2f
-cw_r0h r0h vss 2f
-cw_r0i r0i vss 2f
-cw_r0j r0j vss 2f
-cw_r0k r0k vss 2f
-cw_r0l r0l vss 2f
-cw_r0m r0m vss 2f
-cw_r0n r0n vss 2f
-cw_s01 s01 vss 2f
-cw_s02 s02 vss 2f
-cw_s03 s03 vss 2f
-cw_s04 s04 vss 2f
-cw_s05 s05 vss 2f
-cw_s06 s06 vss 2f
-cw_s07 s07 vss 2f
-cw_s09 s09 vss 2f
-cw_s10 s10 vss 2f
-cw_s11 s11 vss 2f
-cw_s12 s12 vss 2f
-cw_s13 s13 vss 2f
-cw_s14 s14 vss 2f
-cw_s15 s15 vss 2f
-cw_s16 s16 vss 2f
-cw_s17 s17 vss 2f
-cw_s18 s18 vss 2f
-cw_s19 s19 vss 2f
-cw_s20 s20 vss 2f
-cw_s21 s21 vss 2f
-cw_s22 s22 vss 2f
-cw_s23 s23 vss 2f
-cw_s24 s24 vss 2f
-cw_s25 s25 vss 2f
-cw_s26 s26 vss 2f
-cw_s27 s27 vss 2f
-cw_s28 s28 vss 2f
-cw_s29 s29 vss 2f
-cw_s30 s30 vss 2f
-cw_s31 s31 vss 2f
+cw_r001 r001 vss 2f
+cw_r002 r002 vss 2f
+cw_r003 r003 vss 2f
+cw_r004 r004 vss 2f
+cw_r005 r005 vss 2f
+cw_r006 r006 vss 2f
+cw_r007 r007 vss 2f
+cw_r008 r008 vss 2f
+cw_r009 r009 vss 2f
+cw_r010 r010 vss 2f
+cw_r011 r011 vss 2f
+cw_r012 r012 vss 2f
+cw_r013 r013 vss 2f
+cw_r014 r014 vss 2f
+cw_rd001 rd001 vss 2f
+cw_rd002 rd002 vss 2f
+cw_rd003 rd003 vss 2f
+cw_rd004 rd004 vss 2f
+cw_rd005 rd005 vss 2f
+cw_rd006 rd006 vss 2f
+cw_rd007 rd007 vss 2f
+cw_rd101 rd101 vss 2f
+cw_rd102 rd102 vss 2f
+cw_rd103 rd103 vss 2f
+cw_rd104 rd104 vss 2f
+cw_rd105 rd105 vss 2f
+cw_rd106 rd106 vss 2f
+cw_rd107 rd107 vss 2f
+cw_rs01 rs01 vss 2f
+cw_rs02 rs02 vss 2f
+cw_rs03 rs03 vss 2f
+cw_rs04 rs04 vss 2f
+cw_rs05 rs05 vss 2f
+cw_rs06 rs06 vss 2f
+cw_rs07 rs07 vss 2f
+cw_rs08 rs08 vss 2f
+cw_rs09 rs09 vss 2f
+cw_rs10 rs10 vss 2f
+cw_rs11 rs11 vss 2f
+cw_rs12 rs12 vss 2f
+cw_rs13 rs13 vss 2f
+cw_rs14 rs14 vss 2f
+cw_rs15 rs15 vss 2f
+cw_rs16 rs16 vss 2f
+cw_rs17 rs17 vss 2f
+cw_rs18 rs18 vss 2f
+cw_rs19 rs19 vss 2f
+cw_rs20 rs20 vss 2f
+cw_rs21 rs21 vss 2f
+cw_rs22 rs22 vss 2f
+cw_rs23 rs23 vss 2f
+cw_rs24 rs24 vss 2f
+cw_rs25 rs25 vss 2f
+cw_rs26 rs26 vss 2f
+cw_rs27 rs27 vss 2f
+cw_rs28 rs28 vss 2f
+cw_rs29 rs29 vss 2f
+cw_rs30 rs30 vss 2f
+cw_rs31 rs31 vss 2f
+cw_rd201 rd201 vss 2f
+cw_rd202 rd202 vss 2f
+cw_rd203 rd203 vss 2f
+cw_rd204 rd204 vss 2f
+cw_rd205 rd205 vss 2f
+cw_rd206 rd206 vss 2f
+cw_rd207 rd207 vss 2f
 
 .ends saturation_detector
