@@ -24,6 +24,7 @@ RESET_ENERGIES = ("30", "75", "125", "190", "250")
 CHANNEL_EVENTS = ((2e-6, 5), (6e-6, 100), (20e-6, 5), (26e-6, 250), (48e-6, 5))
 REFERENCE_STEP_AT = 5e-6
 DETECTOR_STEPS = ("vbl", "vref")
+RELEASE_RATES = ("slow", "fast")
 TAIL_ENERGIES = ("5", "25")
 TAIL_START = 5e-6
 RETURN_TOLERANCE = 0.01
@@ -197,23 +198,6 @@ def reset(folder, vdd):
         raise MeasurementError("out never came back into the linear range")
     figures["recovery_us"] = (back[-1] - CHARGE_START) * 1e6
 
-    ramp = read_table(_path(folder, "probe_ramp.txt"), ("time", "v(probe_out)", "v(probe_reset)", "v(probe_vbl)"))
-    rises, _ = _edges(ramp["time"], ramp["v(probe_reset)"], vdd)
-    if len(rises) == 0:
-        raise MeasurementError("the detector probe never triggered on the ramp")
-    trigger = np.interp(rises[0], ramp["time"], ramp["v(probe_out)"])
-    figures["trigger_offset_v"] = ramp["v(probe_vbl)"][0] - trigger
-    delays = {}
-    for case in ("small", "full"):
-        probe = read_table(_path(folder, f"probe_{case}.txt"), ("time", "v(probe_out)", "v(probe_reset)"))
-        crossing = measure.crossings(probe["time"], probe["v(probe_out)"], trigger, rising=False)
-        rises, _ = _edges(probe["time"], probe["v(probe_reset)"], vdd)
-        if len(crossing) == 0 or len(rises) == 0:
-            raise MeasurementError(f"the detector probe did not trigger at {case} overdrive")
-        delays[case] = (rises[0] - crossing[0]) * 1e9
-    figures["detector_delay_small_ns"] = delays["small"]
-    figures["detector_delay_full_ns"] = delays["full"]
-    figures["detector_delay_spread_ns"] = abs(delays["small"] - delays["full"])
     return figures
 
 
@@ -325,6 +309,49 @@ def detector(folder, vdd):
         figures[f"overshoot_{case}_pct"] = 100 * overshoot
         figures[f"step_{case}_mv"] = size * 1e3
     figures["overshoot_pct"] = max(figures[f"overshoot_{case}_pct"] for case in DETECTOR_STEPS)
+    figures.update(_thresholds(folder, vdd))
+    return figures
+
+
+def _probe(folder, name):
+    return read_table(_path(folder, name), ("time", "v(probe_out)", "v(probe_reset)", "v(probe_vbl)"))
+
+
+def _thresholds(folder, vdd):
+    """Trigger and release levels of the driven detector, with their delays."""
+    figures = {}
+    ramp = _probe(folder, "probe_ramp.txt")
+    rises, _ = _edges(ramp["time"], ramp["v(probe_reset)"], vdd)
+    if len(rises) == 0:
+        raise MeasurementError("the detector probe never triggered on the ramp")
+    trigger = np.interp(rises[0], ramp["time"], ramp["v(probe_out)"])
+    figures["trigger_offset_v"] = ramp["v(probe_vbl)"][0] - trigger
+    delays = {}
+    for case in ("small", "full"):
+        probe = _probe(folder, f"probe_{case}.txt")
+        crossing = measure.crossings(probe["time"], probe["v(probe_out)"], trigger, rising=False)
+        rises, _ = _edges(probe["time"], probe["v(probe_reset)"], vdd)
+        if len(crossing) == 0 or len(rises) == 0:
+            raise MeasurementError(f"the detector probe did not trigger at {case} overdrive")
+        delays[case] = (rises[0] - crossing[0]) * 1e9
+    figures["detector_delay_small_ns"] = delays["small"]
+    figures["detector_delay_full_ns"] = delays["full"]
+    figures["detector_delay_spread_ns"] = abs(delays["small"] - delays["full"])
+
+    climb = _probe(folder, "probe_release.txt")
+    _, falls = _edges(climb["time"], climb["v(probe_reset)"], vdd)
+    if len(falls) == 0:
+        raise MeasurementError("the detector probe never released on the slow climb")
+    release = np.interp(falls[-1], climb["time"], climb["v(probe_out)"])
+    figures["release_offset_mv"] = 1e3 * (climb["v(probe_vbl)"][0] - release)
+    for case in RELEASE_RATES:
+        probe = _probe(folder, f"probe_climb_{case}.txt")
+        crossing = measure.crossings(probe["time"], probe["v(probe_out)"], release, rising=True)
+        _, falls = _edges(probe["time"], probe["v(probe_reset)"], vdd)
+        if len(crossing) == 0 or len(falls) == 0:
+            raise MeasurementError(f"the detector probe did not release on the {case} climb")
+        figures[f"release_delay_{case}_ns"] = (falls[-1] - crossing[-1]) * 1e9
+    figures["release_delay_ns"] = max(figures[f"release_delay_{case}_ns"] for case in RELEASE_RATES)
     return figures
 
 

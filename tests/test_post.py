@@ -146,6 +146,28 @@ def test_tail_takes_the_worse_undershoot_in_either_order(tmp_path):
         post.tail(str(tmp_path), VDD)
 
 
+def probe_tables(folder, release_delay=12e-9, release_offset=35e-3):
+    probe = np.arange(0, 20e-6, 5e-9)
+    ramp = np.where(probe < 2e-6, 2.3, 2.3 - 2.1 * (probe - 2e-6) / 16e-6)
+    trigger = 2.3 - 1.28
+    write_table(folder / "probe_ramp.txt", {
+        "time": probe, "v(probe_out)": ramp, "v(probe_reset)": VDD * (ramp < trigger), "v(probe_vbl)": np.full_like(probe, 2.3)})
+    for case, low, delay in (("small", trigger - 0.1, 15e-9), ("full", 0.45, 6e-9)):
+        step = np.arange(0, 2.5e-6, 0.2e-9)
+        driven = np.where(step < 1e-6, 2.3, low)
+        write_table(folder / f"probe_{case}.txt", {
+            "time": step, "v(probe_out)": driven, "v(probe_reset)": VDD * (step > 1e-6 + delay), "v(probe_vbl)": np.full_like(step, 2.3)})
+    level = 2.3 - release_offset
+    for case, start, rate, step, delay in (("release", 2.15, 0.01e6, 10e-9, 0), ("climb_slow", 1.3, 0.96e6, 0.2e-9, release_delay),
+                                           ("climb_fast", 1.3, 1.57e6, 0.2e-9, 0.8 * release_delay)):
+        time = np.arange(0, 26e-6 if case == "release" else 6e-6, step)
+        climb = np.where(time < 4e-6, start, np.minimum(start + rate * (time - 4e-6), 2.35))
+        released = time > 4e-6 + (level - start) / rate + delay
+        write_table(folder / f"probe_{case}.txt", {
+            "time": time, "v(probe_out)": climb, "v(probe_reset)": VDD * ((time > 1e-6) & ~released),
+            "v(probe_vbl)": np.full_like(time, 2.3)})
+
+
 def detector_step(time, ring):
     settle = np.clip(time - post.REFERENCE_STEP_AT, 0, None)
     response = 1 - np.exp(-settle / 100e-9) * np.cos(2 * np.pi * settle / ring)
@@ -153,6 +175,7 @@ def detector_step(time, ring):
 
 
 def test_detector_takes_the_worse_loop_in_either_order(tmp_path):
+    probe_tables(tmp_path)
     time = np.linspace(0, 12e-6, 12001)
     for first, second in ((400e-9, 2e-6), (2e-6, 400e-9)):
         write_table(tmp_path / "detector_vbl.txt", {"time": time, "v(xdet.top)": detector_step(time, first)})
@@ -188,16 +211,6 @@ def reset_tables(folder, feedback=1e-12, extra_fc=0.0, gate_shift=0.0, left=35e-
             "@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]": 3e-9 + 1e-9 * after,
             "@m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]": switch,
         })
-    probe = np.arange(0, 20e-6, 5e-9)
-    ramp = np.where(probe < 2e-6, 2.3, 2.3 - 2.1 * (probe - 2e-6) / 16e-6)
-    trigger = 2.3 - 1.28
-    write_table(folder / "probe_ramp.txt", {
-        "time": probe, "v(probe_out)": ramp, "v(probe_reset)": VDD * (ramp < trigger), "v(probe_vbl)": np.full_like(probe, 2.3)})
-    for case, low, delay in (("small", trigger - 0.1, 15e-9), ("full", 0.45, 6e-9)):
-        step = np.arange(0, 2.5e-6, 0.2e-9)
-        driven = np.where(step < 1e-6, 2.3, low)
-        write_table(folder / f"probe_{case}.txt", {
-            "time": step, "v(probe_out)": driven, "v(probe_reset)": VDD * (step > 1e-6 + delay), "v(probe_vbl)": np.full_like(step, 2.3)})
 
 
 def test_reset_balances_an_ideal_channel_and_finds_a_planted_path(tmp_path):
@@ -210,8 +223,6 @@ def test_reset_balances_an_ideal_channel_and_finds_a_planted_path(tmp_path):
         assert figures["residual_pct"] < 0.01
         left = 35e-15 + post.LEAKAGE * post.OFFSET_AFTER_RELEASE
         assert figures["baseline_offset_mv"] == pytest.approx(-left / feedback * 1e3, abs=2.5 * 1e-12 / feedback)
-        assert figures["detector_delay_small_ns"] == pytest.approx(15, abs=0.5)
-        assert figures["trigger_offset_v"] == pytest.approx(1.28, abs=2e-3)
     clean = post.reset(str(tmp_path), VDD)
     reset_tables(tmp_path, extra_fc=10, gate_shift=5e-3)
     figures = post.reset(str(tmp_path), VDD)
@@ -245,3 +256,21 @@ def test_mf_charge_integrates_to_the_trigger_and_refuses_an_unsaved_current(tmp_
     (tmp_path / "mf_charge_75.txt").unlink()
     with pytest.raises(MeasurementError):
         post.mf_charge(str(tmp_path), VDD)
+
+
+def test_detector_thresholds_and_delays_of_a_known_probe(tmp_path):
+    time = np.linspace(0, 12e-6, 12001)
+    write_table(tmp_path / "detector_vbl.txt", {"time": time, "v(xdet.top)": detector_step(time, 1e-6)})
+    write_table(tmp_path / "detector_vref.txt", {"time": time, "v(xdet.v0)": detector_step(time, 1e-6)})
+    for delay, offset in ((12e-9, 35e-3), (24e-9, 20e-3)):
+        probe_tables(tmp_path, release_delay=delay, release_offset=offset)
+        figures = post.detector(str(tmp_path), VDD)
+        assert figures["trigger_offset_v"] == pytest.approx(1.28, abs=2e-3)
+        assert figures["detector_delay_small_ns"] == pytest.approx(15, abs=0.5)
+        assert figures["detector_delay_full_ns"] == pytest.approx(6, abs=0.5)
+        assert figures["release_offset_mv"] == pytest.approx(offset * 1e3, abs=0.2)
+        assert figures["release_delay_slow_ns"] == pytest.approx(delay * 1e9, abs=0.5)
+        assert figures["release_delay_ns"] == figures["release_delay_slow_ns"]
+    (tmp_path / "probe_climb_fast.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.detector(str(tmp_path), VDD)
