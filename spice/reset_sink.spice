@@ -24,7 +24,7 @@ xcl gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xms common gate vs vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sink nmos, 1.2 uA
 xr vs vss vss sky130_fd_pr__res_high_po w=0.35 l=502 $ about 500 kOhm, vref over it sets 1.2 uA
 * steering
-xsw common reset_b in in sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos with its well on in, no junction opens above vdd
+xsw in reset common vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos gated by reset, off while idle however high in goes
 xdm dump reset_b common vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native, off with gate low while in rises
 * dump node near the input level, so the common node hardly moves when steered
 xmd dump dump vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ holds the dump node near the in level
