@@ -18,9 +18,9 @@ foreach energy 30 75 125 190 250
   alterparam energy=$energy
   reset
   save v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate)
-  save @m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]
+  save @m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]
   tran 2n 24u 0 10n
-  wrdata reset_{$energy}.txt v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate) @m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]
+  wrdata reset_{$energy}.txt v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate) @m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 end
 .endc
 .end

@@ -209,7 +209,7 @@ def reset_tables(folder, feedback=1e-12, extra_fc=0.0, gate_shift=0.0, left=35e-
             "time": time, "v(out)": out, "v(in)": np.full_like(time, 2.3), "v(reset)": VDD * draining,
             "v(xdut.amp_out)": amp_out, "v(xdut.xcsa.mf_gate)": amp_out - 0.05 + gate_shift * (time > fall + 50e-9),
             "@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]": 3e-9 + 1e-9 * after,
-            "@m.xdut.xsink.xsw.msky130_fd_pr__pfet_g5v0d10v5[id]": switch,
+            "@m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]": switch,
         })
 
 
