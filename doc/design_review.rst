@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan
-added three cases. Each finding is kept below with the fix that the circuit
-carries and the testbench figure that covers it. Figures come from the
-schematic runs named in the README results table.
+added three cases. The first channel on transistors was then reviewed from its
+netlists and sign-off run (findings 11 to 18), and the plan revised after it
+once more (findings 19 to 22). Each finding is kept below with the fix that the
+circuit carries and the testbench figure that covers it. The figures themselves
+are in the README results table, with the run that made each one.
 
 First review
 ------------
@@ -27,7 +29,7 @@ First review
        swings by the output over the native follower's gain and so cancels
        Mf's own body effect (a bootstrap to out leaves a 50-fold rise of Mf
        current over the swing).
-     - linearity ``inl_pct``; reset ``residual_pct`` and ``mf_charge_fc``
+     - linearity ``inl_pct``; reset ``residual_pct``; mf_charge ``mf_charge_fc``
    * - 2
      - Mf's gate has no headroom below vdd at fast_hot.
      - risks inl, enc
@@ -43,8 +45,8 @@ First review
        opening depends on energy.
      - risks reset_linearity
      - Comparator delay limits of 20 ns at 0.1 V overdrive and 10 ns spread.
-     - reset ``detector_delay_small_ns``, ``detector_delay_full_ns``,
-       ``detector_delay_spread_ns``, ``mf_charge_fc``
+     - detector ``detector_delay_small_ns``, ``detector_delay_full_ns``,
+       ``detector_delay_spread_ns``; mf_charge ``mf_charge_fc``
    * - 5
      - A bench-fed nA reference with a 100 MOhm shunt moves Rf with supply.
      - risks enc
@@ -54,8 +56,8 @@ First review
      - The opening switch turns back on when a 250 MeV event lifts the input
        above vdd.
      - minor
-     - The switch is a PMOS with its well on the input, and its gate is tied to
-       the input while reset is high.
+     - The opening switch is a native NMOS gated by reset_b (finding 13), so it
+       is off whenever the input is above vdd less a threshold.
      - reset bench at 2 pF and fast_hot, run once (see the README)
    * - 7
      - Mf's share of ENC is 138 to 207 e-.
@@ -97,10 +99,10 @@ Second review
      - Mf's gate drifts during a long reset, so Mf drains the linear pulses
        that follow a release.
      - blocks function
-     - The restoring pull-up on Mf's gate is cut while reset is high, and the
-       restoring follower can only pull the gate down, so the gate holds its
-       charge through a reset. The channel bench places each 5 MeV event at
-       least 10 us after a release and compares it after 1 us CR-RC shaping.
+     - The whole restoring path is cut while reset is high (finding 11), so
+       the gate holds its charge through a reset. The channel bench places each
+       5 MeV event at least 10 us after a release and compares it after 1 us
+       CR-RC shaping.
      - channel ``errors`` and ``linear_deviation_pct``
    * - 2
      - The FWHM row leaves out the noise of the reset current.
@@ -113,4 +115,137 @@ Second review
      - blocks inl
      - The trigger offset is 1.28 V, so inl can hold at every corner and only
        the 30 MeV point at slow_cold stays out of reach.
-     - reset ``trigger_offset_v``; linearity ``inl_pct`` at fast_hot
+     - detector ``trigger_offset_v``; linearity ``inl_pct`` at fast_hot
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 11
+     - Every fast reset lifts Mf's gate. The restoring follower's bias nodes
+       followed mf_gate's 2.8 V swing and coupled about 40 fC back, and the
+       release 0.32 V below the baseline left about 7 MeV on Cf, so the 5 MeV
+       event after a 250 MeV reset read 3.3% low.
+     - blocks function
+     - The follower drives a separate node that a switch joins to mf_gate. Both
+       the switch and the pull-up's source switch open while reset is high, so
+       the path is cut in both directions and the charge the follower took
+       before the trigger returns at the release. The follower's gate is held
+       by a 30 by 30 um MIM. The release comparator reads out against vbl
+       directly, 34 mV below it, and vbl is now a replica of out's baseline.
+     - reset ``gate_shift_mv`` and ``baseline_offset_mv``; detector
+       ``release_offset_mv``; channel ``errors`` at every corner and sample
+   * - 12
+     - The continuous reset returns a pulse through a second-order loop: 7.5%
+       undershoot at 5 MeV and 1.6% of full scale off the baseline at 100 us
+       after 25 MeV.
+     - risks the model, pile-up
+     - Cboot is eight 11 um MIM units with their top plates on mf_gate, 55 to
+       74 times the rest of mf_gate's capacitance, and the restore's time
+       constant is 42 to 54 us. The undershoot is held under the locked 10% by
+       Mf's reverse current (Mf's drop is 36 to 59 mV), not by a zero in the
+       restoring path (see finding 19).
+     - tail ``undershoot_pct`` (return_stability) and ``return_us``
+   * - 13
+     - Charge enters or leaves the input during a reset by paths other than the
+       steering switch: the PMOS that tied the opening switch's gate to the
+       input and the PMOS steering switch both had their gates at vdd while
+       idle, and conducted once the input passed vdd plus a threshold.
+     - blocks reset_linearity
+     - The opening switch is a native NMOS gated by reset_b, so opening it
+       takes no charge from the input and it is off whenever the input is
+       above vdd less a threshold. The steering switch is an NMOS gated by
+       reset, off while idle however high the input goes. No device with its
+       source on the input has its gate at vdd while idle.
+     - reset ``charge_balance_fc``; the reset bench at 2 pF and fast_hot, run
+       once (README)
+   * - 14
+     - Mf's current was written without a save, so ``mf_charge_fc`` measured a
+       constant.
+     - measurement defect
+     - Every device current a figure uses is saved after each ``reset`` and
+       before the transient, and the measurement refuses a current that never
+       changes. Extraction renumbers the core's devices, so Mf's charge has its
+       own schematic bench.
+     - mf_charge ``mf_charge_fc`` (``make mf-charge``); the test
+       ``test_mf_charge_integrates_to_the_trigger_and_refuses_an_unsaved_current``
+   * - 15
+     - The 1.28 V trigger spread 33 mV (one sigma) over the mismatch samples,
+       and one sample missed the 30 MeV reset.
+     - blocks reset_linearity_mismatch
+     - The string current copy is degenerated, and the threshold path's op-amp
+       pairs and resistor units are larger.
+     - detector ``trigger_offset_v`` over the 10 samples (spread in the README)
+   * - 16
+     - ``recovery_us`` was measured to out above 0.45 V, 1.9 V below the
+       baseline at tt.
+     - minor
+     - Measured to the baseline less the 25 MeV swing, with Cf taken from the
+       reset ramp.
+     - reset ``recovery_us``
+   * - 17
+     - The detector's two feedback loops had no stability bench.
+     - minor
+     - A detector bench steps vbl and vref by 10 mV with the detector alone.
+     - detector ``overshoot_pct`` (detector_stability)
+   * - 18
+     - Three functions were called by tests alone.
+     - minor
+     - Removed with their tests.
+     -
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 19
+     - The bootstrapped, restored Mf is damped only by its reverse current, and
+       damping it that way costs ENC.
+     - blocks return_stability or enc
+     - Partly open. A zero in the restoring path was not found that keeps the
+       gate on amp_out in the first microsecond without sensing amp_out's
+       swing linearly at nA currents or loading mf_gate. The damping comes from
+       Mf's reverse current, and ENC stays under the 285 e- schematic budget
+       at every corner.
+     - tail ``undershoot_pct``; noise ``enc_e``
+   * - 20
+     - Cboot at four times Mf's gate-to-drain capacitance loses 20% of the
+       swing, and a restore faster than 24 to 31 us moves the gate in the
+       first microsecond.
+     - blocks inl, reset_linearity
+     - Cboot is 55 to 74 times the rest of mf_gate's capacitance, with its top
+       plates on mf_gate, and the restore's time constant is 42 to 54 us over
+       the corners.
+     - linearity ``inl_pct``; mf_charge ``mf_charge_fc``
+   * - 21
+     - The release budget: the comparator's delay, its spread and a release
+       far below the baseline leave up to 1.8 MeV on Cf.
+     - risks function
+     - Release 34 mV below vbl (33.9 to 34.5 mV over the corners, 2.6 mV
+       spread). Its delay is 20 to 23 ns, over the plan's 15 ns, which adds
+       8 mV at the fastest ramp.
+     - detector ``release_offset_mv`` and ``release_delay_ns``; reset
+       ``gate_shift_mv``
+   * - 22
+     - The threshold in charge (third attempt at finding 9) has hazards of its
+       own: a fast restore, no preset, comparator offset, weak-inversion
+       mirrors, and no DC threshold.
+     - risks startup, agreement, mismatch twins
+     - See design note 15 and the pending list.
+     - startup ``settle_us``; reset ``residual_pct`` at slow_cold
