@@ -6,44 +6,61 @@ import klayout.db as db
 # restoring path and opening switch: name, kind, w, l, nf, drain, gate, source, body
 # nf > 1 is drawn as nf single-finger copies side by side
 SMALL_DEVICES = [
-    ("xm6", "pmos", 2, 0.5, 1, "mf_drain", "open_gate", "in", "in"),
-    ("xm8", "pmos", 1, 0.5, 1, "open_gate", "reset_b", "in", "in"),
-    ("xt5", "pmos", 2, 10, 1, "vss", "level", "mf_gate", "mf_gate"),
-    ("xt9", "pmos", 1, 0.5, 1, "mf_gate", "reset", "pullup", "vdd"),
-    ("xm7", "nmos", 1, 0.5, 1, "open_gate", "reset_b", "vss", "vss"),
-    ("xt8", "pmos", 1, 20, 1, "pullup", "pullup_bias", "vdd", "vdd"),
-    ("xt7", "pmos", 1, 20, 1, "pullup_bias", "pullup_bias", "vdd", "vdd"),
-    ("xt6", "nmos", 1, 20, 1, "pullup_bias", "nano_sink", "vss", "vss"),
-    ("xt4", "pmos", 2, 10, 1, "level", "level", "rep_gate", "rep_gate"),
-    ("xt1", "nmos", 1, 20, 1, "level", "nano_sink", "vss", "vss"),
+    ("xm6", "nvt", 1, 1, 1, "in", "reset_b", "mf_drain", "vss"),
+    ("xs1", "pmos", 0.42, 0.5, 1, "hold", "reset", "mf_gate", "vdd"),
+    ("xt5", "pmos", 2, 10, 1, "follower_drain", "level", "hold", "vdd"),
+    ("xt4", "pmos", 2, 10, 1, "level", "level", "rep_gate", "vdd"),
+    ("xt8", "pmos", 2, 20, 1, "hold", "pullup_bias", "pullup_source", "vdd"),
+    ("xt7", "pmos", 2, 20, 1, "pullup_bias", "pullup_bias", "vdd", "vdd"),
+    ("xt9", "pmos", 0.42, 0.5, 1, "pullup_source", "reset", "vdd", "vdd"),
+    ("xt6a", "nmos", 2, 20, 1, "pullup_bias", "nano_sink", "pullup_mid", "vss"),
+    ("xt6b", "nmos", 2, 20, 1, "pullup_mid", "nano_sink", "vss", "vss"),
+    ("xt11", "nmos", 4, 20, 1, "follower_drain", "nano_sink", "vss", "vss"),
+    ("xt1a", "nmos", 2, 20, 1, "level", "nano_sink", "sink_mid", "vss"),
+    ("xt1b", "nmos", 2, 20, 1, "sink_mid", "nano_sink", "vss", "vss"),
     ("xt2", "nmos", 6, 20, 1, "nano_sink", "nano_sink", "vss", "vss"),
     ("xt3", "pmos", 1, 20, 1, "nano_sink", "nano", "vdd", "vdd"),
-    ("xr6", "pmos", 1, 20, 1, "rep_gate", "nano", "vdd", "vdd"),
+    ("xr6", "pmos", 80, 20, 4, "rep_gate", "nano", "vdd", "vdd"),
     ("xr5", "pmos", 20, 1, 1, "nano", "nano", "vdd", "vdd"),
+    ("xrb", "pmos", 20, 1, 1, "in_replica", "nano", "vdd", "vdd"),
+    ("xrf", "pmos", 1, 4, 1, "vss", "replica_drain", "in_replica", "in_replica"),
+    ("xr2", "nmos", 8, 4, 2, "replica_drain", "ibias", "vss", "vss"),
     ("xr4", "nmos", 5, 4, 1, "nano", "ibias", "vss", "vss"),
-    ("xr2", "nmos", 10, 4, 2, "vbl", "ibias", "vss", "vss"),
+    ("xr8", "nmos", 2.8, 8, 1, "vbl", "ibias", "vss", "vss"),
 ]
 
-# Mf and its replica, drawn side by side inside one substrate ring
+# Mf, its baseline replica and the gate target, side by side inside one substrate ring
 MF_DEVICES = [
     ("xmf", "nvt", 1, 20, 1, "mf_drain", "mf_gate", "out", "vss"),
-    ("xr3", "nvt", 1, 10, 1, "rep_gate", "rep_gate", "vbl", "vss"),
+    ("xr7", "nvt", 100, 20, 10, "in_replica", "rep_gate", "vbl", "vss"),
+    ("xr3", "nvt", 52, 10, 4, "rep_gate", "rep_gate", "in_replica", "vss"),
 ]
 
 # top plate first, as in the schematic
-CBOOT_PLATES = ("amp_out", "mf_gate")
+CBOOT_PLATES = ("mf_gate", "amp_out")
+
+# Mf's ring follows this device. Everything on in, mf_gate and hold, and the pairs matched
+# to the follower and the pull-up, sit between Cf and the ring to keep those nodes short.
+RING_AFTER = "xt9"
+
+# this device and the ones after it are mirrored into row A, after the filter capacitors
+ROW_A_FROM = "xt3"
+
+# filter capacitors to vss: name, size, top plate
+FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level")]
 
 PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b"]
 
 # channel tracks, bottom to top
 TRACKS = [
-    "vss", "in", "ncas", "fold", "fold_source", "nsink", "pbias", "amp_out", "vbl", "ibias", "nano",
-    "nano_sink", "pullup_bias", "pullup", "reset", "reset_b", "open_gate", "level", "rep_gate",
-    "mf_drain", "mf_gate", "out", "vdd",
+    "vss", "in", "ncas", "fold", "fold_source", "nsink", "pbias", "ibias", "nano", "vbl",
+    "replica_drain", "in_replica", "rep_gate", "nano_sink", "pullup_bias", "sink_mid", "hold",
+    "pullup_mid", "level", "follower_drain", "pullup_source", "reset", "reset_b", "mf_drain", "out",
+    "mf_gate", "amp_out", "vdd",
 ]
 WIDE_TRACKS = {"vdd": 1.2, "vss": 1.2}
 # extra space on each side of a track
-TRACK_CLEARANCE = {"in": 1.5}
+TRACK_CLEARANCE = {"in": 1.5, "mf_gate": 1.0}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -217,9 +234,15 @@ def ring(x1, y1, x2, y2, kind, pins=()):
             stub(net, x, y, "b")
 
 
-# one finger, every terminal brought down to a met3 stub
-def small_device(x0, yb, kind, w, l, drain, gate, source, body, tap=True):
+# one finger, every terminal brought down to a stub, on met3 unless drawn mirrored in row A
+def small_device(x0, yb, kind, w, l, drain, gate, source, body, tap=True, side="b"):
     sd = 1.0
+    start = x0
+    # A long and wide finger gets a third tap strip on its source side, because the far corner
+    # of its source would otherwise be over 15 um from the tap (latch-up rule LU.3).
+    left_tap = tap and min(l + 2.8, w + 0.8) > 10.0
+    if left_tap:
+        x0 += 1.4
     yd = yb + 2.0
     right = x0 + 2 * sd + l
     box("diff", x0, yd, right, yd + w)
@@ -237,7 +260,11 @@ def small_device(x0, yb, kind, w, l, drain, gate, source, body, tap=True):
         tx1, tx2 = right + 0.8, right + 1.4
         ty1, ty2 = yd + w + 0.8, yd + w + 1.4
         implant = "nsdm" if kind == "pmos" else "psdm"
-        for bx in ((tx1, yd, tx2, ty2), (x0, ty1, tx2, ty2)):
+        strips = [(tx1, yd, tx2, ty2), (start, ty1, tx2, ty2)]
+        if left_tap:
+            strips.append((start, yd, start + 0.6, ty2))
+            cuts("licon", start + 0.215, yd + 0.2, start + 0.385, ty1 - 0.2, 0.17, 0.33)
+        for bx in strips:
             box("tap", *bx)
             box(implant, bx[0] - 0.2, bx[1] - 0.2, bx[2] + 0.2, bx[3] + 0.2)
             box("li", bx[0] + 0.1, bx[1] + 0.1, bx[2] - 0.1, bx[3] - 0.1)
@@ -246,12 +273,12 @@ def small_device(x0, yb, kind, w, l, drain, gate, source, body, tap=True):
         pins.append((body, (tx1 + tx2) / 2, yd + 0.5))
         edge = tx2
         if kind == "pmos":
-            box("nwell", x0 - 0.5, yd - 0.5, tx2 + 0.5, ty2 + 0.5)
+            box("nwell", start - 0.5, yd - 0.5, tx2 + 0.5, ty2 + 0.5)
             edge = tx2 + 0.5
     for net, x, y in pins:
         box("met1", x - 0.145, yb, x + 0.145, y)
-        via_stack(x - 0.2, yb, x + 0.2, yb + 0.5, "met1", "met3")
-        stub(net, x, yb + 0.25, "b")
+        via_stack(x - 0.2, yb, x + 0.2, yb + 0.5, "met1", "met3" if side == "b" else "met1")
+        stub(net, x, yb + 0.25, side)
     return edge
 
 
@@ -265,16 +292,16 @@ def mim_unit(x, y, size):
     return middle_x, middle_y
 
 
-# 2 by 2 units inside a ring of dummy units on vss, all connections leaving on the lower side
-def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0):
+# columns by rows of units inside a ring of dummy units on vss, all connections leaving on the lower side
+def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, rows=2):
     low = "met3" if side == "b" else "met1"
     pitch = size + gap
     margin = 1.5
-    span = 4 * size + 3 * gap
-    x2, y2 = x0 + span + 2 * margin, y0 + span + 2 * margin
-    ux = [x0 + margin + i * pitch for i in range(4)]
-    uy = [y0 + margin + j * pitch for j in range(4)]
-    inner = (ux[1] - 0.5, uy[1] - 0.5, ux[2] + size + 0.5, uy[2] + size + 0.5)
+    x2 = x0 + (columns + 2) * pitch - gap + 2 * margin
+    y2 = y0 + (rows + 2) * pitch - gap + 2 * margin
+    ux = [x0 + margin + i * pitch for i in range(columns + 2)]
+    uy = [y0 + margin + j * pitch for j in range(rows + 2)]
+    inner = (ux[1] - 0.5, uy[1] - 0.5, ux[columns] + size + 0.5, uy[rows] + size + 0.5)
     box("met3", *inner)
     # dummy frame, the inner plate's outline plus 2 um cut out
     box("met3", x0, y0, x2, inner[1] - 2.0)
@@ -282,16 +309,16 @@ def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0):
     box("met3", x0, y0, inner[0] - 2.0, y2)
     box("met3", inner[2] + 2.0, y0, x2, y2)
     centres = {}
-    for i in range(4):
-        for j in range(4):
+    for i in range(columns + 2):
+        for j in range(rows + 2):
             cx, cy = mim_unit(ux[i], uy[j], size)
             centres[i, j] = (cx, cy)
-            if 1 <= i <= 2 and 1 <= j <= 2:
+            if 1 <= i <= columns and 1 <= j <= rows:
                 continue
             # dummy top plate tied to the frame at the outer margin
             if j == 0:
                 land = (cx - 0.25, y0 + 0.3, cx + 0.25, y0 + 0.8)
-            elif j == 3:
+            elif j == rows + 1:
                 land = (cx - 0.25, y2 - 0.8, cx + 0.25, y2 - 0.3)
             elif i == 0:
                 land = (x0 + 0.3, cy - 0.25, x0 + 0.8, cy + 0.25)
@@ -299,13 +326,14 @@ def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0):
                 land = (x2 - 0.8, cy - 0.25, x2 - 0.3, cy + 0.25)
             box("met4", min(cx - 0.25, land[0]), min(cy - 0.25, land[1]), max(cx + 0.25, land[2]), max(cy + 0.25, land[3]))
             via_stack(*land, "met3", "met4")
-    xc = (ux[1] + size + ux[2]) / 2
-    yc = (uy[1] + size + uy[2]) / 2
-    for j in (1, 2):
-        box("met4", centres[1, j][0], centres[1, j][1] - 0.25, centres[2, j][0], centres[1, j][1] + 0.25)
+    middle = columns // 2
+    xc = (ux[middle] + size + ux[middle + 1]) / 2
+    yc = (uy[rows // 2] + size + uy[rows // 2 + 1]) / 2
+    for j in range(1, rows + 1):
+        box("met4", centres[1, j][0], centres[1, j][1] - 0.25, centres[columns, j][0], centres[1, j][1] + 0.25)
     # top plate leaves through the gap between the two lower dummies
     exit_y = y0 - 3.0
-    box("met4", xc - 0.25, exit_y, xc + 0.25, centres[1, 2][1] + 0.25)
+    box("met4", xc - 0.25, exit_y, xc + 0.25, centres[1, rows][1] + 0.25)
     via_stack(xc - 0.5, exit_y, xc + 0.5, exit_y + 1.0, low, "met4")
     stub(top_net, xc, exit_y + 0.5, side)
     # bottom plate drops to met2 in the central gap and runs out under the frame
@@ -380,6 +408,13 @@ def centroid_group(x, yb, kind, w, l, rows, per_row, drain, gate, source):
     return x - 2.5, built[0]["bottom"] - 1.5, right + 3.5, built[-1]["top"] + 1.5
 
 
+def small_devices(x, yb, devices, side="b"):
+    for name, kind, w, l, nf, drain, gate, source, body in devices:
+        for finger in range(nf):
+            x = small_device(x, yb, kind, w / nf, l, drain, gate, source, body, side=side) + 3.0
+    return x
+
+
 # row A, below the channel
 
 # input device with its replica, n-well ring on vdd and substrate ring on vss
@@ -399,11 +434,11 @@ trunk(xr1["right"] + 2.0, xr1["rails"]["d"], row_top + 3.0)
 stub("vdd", x - 1.0, row_top + 3.0, "a")
 stub("fold", xm1["right"] + 1.0, row_top + 3.0, "a")
 stub("vdd", xr1["right"] + 1.0, row_top + 3.0, "a")
-stub("vbl", xr1["right"] + 2.0, row_top + 3.0, "a")
+stub("replica_drain", xr1["right"] + 2.0, row_top + 3.0, "a")
 gate_x = (xm1["bar"][0] + xm1["bar"][2]) / 2
 stub("in", gate_x, xm1["bar"][3] - 0.25, "a")
 xr1_gate = (xr1["bar"][0] + xr1["bar"][2]) / 2
-stub("vbl", xr1_gate, xr1["bar"][3] - 0.25, "a")
+stub("in_replica", xr1_gate, xr1["bar"][3] - 0.25, "a")
 n1 = (x - 2.5, xm1["bottom"] - 1.5, xr1["right"] + 3.5, row_top + 1.5)
 ring(*n1, "n", pins=[("vdd", x + 3.0, "a")])
 p1 = (n1[0] - 2.0, n1[1] - 2.0, n1[2] + 2.0, n1[3] + 2.0)
@@ -411,9 +446,9 @@ ring(*p1, "p", pins=[("vss", x + 6.0, "a")])
 
 # bootstrap capacitor, mirrored so that its terminals leave upwards
 x = p1[2] + 4.0
-unit = 13.5
+unit = 11
 mirror[0] = (4 * unit + 3 * 3.0 + 3.0 + yb - 3.0) / 2
-x = mim_array(x, 0.0, unit, *CBOOT_PLATES, side="a")
+x = mim_array(x, 0.0, unit, *CBOOT_PLATES, side="a", columns=4)
 mirror[0] = None
 
 # output cascode, one row
@@ -446,7 +481,19 @@ poly_resistor(x, yb, 25, 61, "fold_source", "vss")
 x = x + 61 + 8.0
 
 # dominant-pole capacitor
-single_mim(x, yb, 25, "amp_out", "vss")
+x = single_mim(x, yb, 25, "amp_out", "vss") + 5.0
+
+# bias filters
+for name, size, net in FILTER_CAPS:
+    x = single_mim(x, yb, size, net, "vss") + 5.0
+
+# tail of the restoring path, hung from the top of row A
+names = [device[0] for device in SMALL_DEVICES]
+leading = names.index(RING_AFTER) + 1
+tail = names.index(ROW_A_FROM)
+mirror[0] = max(s[2] for s in stubs if s[3] == "a")
+x = small_devices(x, mirror[0], SMALL_DEVICES[tail:], side="a")
+mirror[0] = None
 
 # channel above row A
 row_a_top = max(s[2] for s in stubs if s[3] == "a") + 2.0
@@ -464,19 +511,22 @@ row_b = y + 2.0
 x = 2.0
 x = mim_array(x, row_b + 4.0, 11, "in", "out") + 4.0
 
+# switches and the matched pairs
+x = small_devices(x, row_b, SMALL_DEVICES[:leading]) + 1.0
+
 # Mf ring
 ring_x1 = x
 x += 2.0
 for name, kind, w, l, nf, drain, gate, source, body in MF_DEVICES:
-    x = small_device(x, row_b + 1.5, kind, w, l, drain, gate, source, body, tap=False) + 3.0
-mf_ring = (ring_x1, row_b + 1.0, x, row_b + 8.0)
+    for finger in range(nf):
+        x = small_device(x, row_b + 1.5, kind, w / nf, l, drain, gate, source, body, tap=False) + 3.0
+tallest = max(w / nf for name, kind, w, l, nf, *nets in MF_DEVICES)
+mf_ring = (ring_x1, row_b + 1.0, x, row_b + tallest + 7.0)
 ring(*mf_ring, "p", pins=[("vss", ring_x1 + 1.0, "b")])
 x += 4.0
 
-# restoring path and opening switch, one slot per finger
-for name, kind, w, l, nf, drain, gate, source, body in SMALL_DEVICES:
-    for finger in range(nf):
-        x = small_device(x, row_b, kind, w / nf, l, drain, gate, source, body) + 3.0
+# restoring path, one slot per finger
+small_devices(x, row_b, SMALL_DEVICES[leading:tail])
 
 # channel tracks with the stubs that land on them
 for net in TRACKS:
