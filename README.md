@@ -3,38 +3,60 @@
 FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a 1 pF MIM feedback capacitor, so out falls by 1.1 V for 25 MeV. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts 36.9 ns per MeV and the range extends to 250 MeV.
 
 ```
-             +--------------------- Cf 1 pF (MIM) ---------------------------+
+             +--------------------- Cf 1 pF (4 MIM units) -------------------+
              +-- opening switch -- Mf (weak-inversion native) ---------------+
-             |                     gate: Cboot to amp_out, DC from replica   |
+             |   (native, reset_b)  gate: Cboot to amp_out, restored from    |
+             |                      a replica, cut during a reset            |
  in o--------+--[ folded cascode, PMOS input ]-- amp_out --[ native follower ]-+--o out
              |                                         [ saturation detector ]---o reset
-             +--<-- steering pair <------------------------------+
+             +--<-- steering switch (NMOS, reset) <------------+
                           |
                      [ sink NMOS ]--- res_high_po 500 kOhm at vref (0.6 V), two-stage op-amp
 ```
 
+The core amplifier with its feedback network (cell csa) is drawn by layout/csa.py and simulated extracted in every testbench. The bias chain, follower, saturation detector and reset sink are simulated as schematics.
+
 ## Results
 
-All figures come from one `signoff run signoff/fagre.toml` on the schematic netlists (estimated wire loads, no layout yet), corners tt, slow_cold (ss, 3.0 V, -10 C) and fast_hot (ff, 3.6 V, 70 C), plus 10 fixed-seed mismatch samples at tt. Nothing here comes from an extracted layout or from the model, which are not built yet.
+The figures below come from `signoff sim signoff/fagre.toml BENCH --corner tt,slow_cold,fast_hot --samples 0` and `--corner tt --samples 10` on the netlists of this revision, with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. These runs use the same decks, netlists and seeds as the `signoff run` that `.ci/run` makes. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). Nothing here comes from the model, which is not built yet.
 
-| Row | Limit | Worst corner | Other corners | Mismatch (10 at tt) | Status |
-| --- | --- | --- | --- | --- | --- |
-| ENC, 4 pF, 1 us CR-RC | 300 e- | 296 e- (fast_hot) | 285 e- and up | 284 to 291 e- | met |
-| ENC stretch | 250 e- | 296 e- | | | missed (stretch) |
-| rise time, 5 MeV | 20 ns | 8.8 ns (fast_hot) | 8.2 ns and up | 8.1 to 8.5 ns | met |
-| overshoot, 2 to 10 pF | 10% | 2.2% (tt, 2 pF) | | up to 2.5% | met |
-| INL, 0.5 to 25 MeV | 0.3% | 0.11% (fast_hot) | 0.013% and up | 0.024 to 0.028% | met |
-| reset line residual | 0.3% | no reset at 30 MeV (slow_cold) | 0.24% (tt), 2.76% (fast_hot) | one sample without a 30 MeV reset | pending |
-| power, tt 3.3 V | 6 mW | 2.10 mW | | 2.01 to 2.14 mW | met |
-| reset ns per MeV, tt | 35.1 to 38.7 | 38.06 | | 37.9 to 38.2 | met |
-| channel errors | 0 | 2 (fast_hot) | 1 (tt) | 1 in every sample | pending |
-| sink loop overshoot | 10% | 0.004% | | under 0.003% | met |
-| start-up settling | 500 us | 159 us (fast_hot) | 101 us and up | 97 to 141 us | met |
-| FWHM and model agreement | 0.1%, 1.5% | | | | not built |
+| Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| ENC, 4 pF, 1 us CR-RC | 300 e- | 281.2 e- | 282.7 e- | 284.4 e- | 277.9 to 285.3 e- | met |
+| ENC stretch | 250 e- | 281.2 e- | 282.7 e- | 284.4 e- | | missed (stretch) |
+| rise time, 5 MeV, 4 pF | 20 ns | 8.70 ns | | 9.48 ns | 8.67 to 9.13 ns | met |
+| overshoot, 2 to 10 pF | 10% | 2.05% (2 pF) | | | up to 2.34% | met |
+| INL, 0.5 to 25 MeV | 0.3% | 0.015% | | 0.139% | 0.027 to 0.033% | met |
+| reset line residual | 0.3% | 0.036% | no 30 MeV reset | 0.136% | 0.13 to 0.63%, 5 over | pending |
+| power, tt 3.3 V | 6 mW | 1.96 mW | | | 2.18 to 2.28 mW | met |
+| reset ns per MeV, tt | 35.1 to 38.7 | 36.97 | | | 36.91 to 37.08 | met |
+| channel errors | 0 | 0 | 0 | 1 | 0 in every sample | pending |
+| sink loop overshoot | 10% | under 0.005% | | | under 0.003% | met |
+| detector loop overshoot | 10% | 3.75% | 3.23% | 5.07% | 3.70 to 3.86% | met |
+| return undershoot, 5 and 25 MeV | 10% | 8.03% | 6.41% | 9.10% | 7.11 to 9.07% | met |
+| start-up settling | 500 us | 264 us | | 327 us | 246 to 277 us | met |
+| recovery after 250 MeV (stretch) | 16 us | 8.3 us | no 30 MeV reset | 7.6 us | | met where measured |
+| FWHM and model agreement | 0.1%, 1.5% | | | | | not built |
 
-Other figures of the same run: Mf's gate sits 0.32 V (fast_hot) to 0.54 V (slow_cold) below vdd. ENC with the detector's 3 nA shot noise added is 340 to 350 e-. The detector triggers 1.282 V below the baseline at tt with 8.9 ns delay at 0.1 V overdrive and 5.7 ns at full overdrive. Mf carries 0.24 fC (30 MeV) and 0.20 fC (75 MeV) before the opening at tt. Recovery after 250 MeV is 9.0 us at tt. The whole CI took 154 s of wall time on 8 cores.
+Blank cells lie between the tt and worst values shown. The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area is 107,112 um2, with 118.5 fF of wiring on the input node (at most 150 fF) and 55.8 fF on mf_gate besides Cboot's 1.94 pF.
 
-Not run yet: the reset bench at 2 pF and fast_hot, the crossings of the corners outside CI, and the model, layout and planted faults (see signoff/pending).
+Other figures of the same runs (extracted core unless stated):
+
+| Figure | tt | slow_cold | fast_hot | 10 samples at tt |
+| --- | --- | --- | --- | --- |
+| trigger, below vbl | 1.282 V | 1.280 V | 1.283 V | 1.274 to 1.291 V, 5.6 mV one sigma |
+| trigger delay, 0.1 V and full overdrive | 10.0 and 5.5 ns | 9.8 and 6.8 ns | 10.2 and 4.4 ns | |
+| release, below vbl | 34.1 mV | 34.5 mV | 33.9 mV | 28.9 to 39.4 mV, 3.7 mV one sigma |
+| release delay at the sink's ramp | 22.2 ns | 21.6 ns | 22.8 ns | |
+| Cboot shift across a 250 MeV reset | 10.0 mV | | 12.4 mV | 9.4 to 10.2 mV |
+| out 10 us after the 250 MeV release | +6.3 mV | | +8.9 mV | +4.0 to +13.3 mV |
+| input charge balance, worst energy | 28.4 fC | | 28.3 fC | 28.3 to 29.9 fC |
+| Mf's gate below vdd | 0.42 V | 0.53 V | 0.30 V | |
+| Mf's drop (in to out at idle) | 47 mV | 35 mV | 60 mV | |
+
+On the schematic (`--schematic`, same corners) the Cboot shift is 1.7 mV (tt) and 2.3 mV (fast_hot) and the charge balance is within 0.7 fC (tt) and 8.3 fC (fast_hot), so most of the extracted figures come from the drawn core's wiring (design note 21). Mf's charge before the opening differs by 0.069 fC (tt) and 0.012 fC (fast_hot) between 30 and 75 MeV (`make mf-charge`, schematic, since extraction renumbers the devices). The reset bench was run once with a 2 pF detector at fast_hot on the extracted core: the input peaks at 5.449 V (under 5.5 V), every reset completes, and the 250 MeV reset lasts 8.3643 us against 8.3630 us with 4 pF (0.016%). The shortest benches were also run at the crossings of the corners (design notes, table of crossings).
+
+CI wall time: see the last line of `.ci/run`; the sign-off run of this revision is recorded in the design notes.
 
 ## Use
 
@@ -46,6 +68,10 @@ Not run yet: the reset bench at 2 pF and fast_hot, the crossings of the corners 
 | `make test` | installs the Python packages and runs the measurement tests |
 | `make sim BENCH=noise CORNER=fast_hot` | one testbench at one corner |
 | `make signoff` | the whole sign-off run |
+| `make layout` | draws the core into build/gds/csa.gds |
+| `make layout-png` | redraws doc/csa_layout.png from the layout |
+| `make crossings` | the shortest benches at the crossings of the corners (runs/crossings.toml) |
+| `make mf-charge` | Mf's charge before the opening, on the schematic (runs/schematic.toml) |
 
 `.ci/run` runs the tests and `signoff run` on each configuration in signoff/ and prints the pending list.
 
@@ -53,12 +79,17 @@ Not run yet: the reset bench at 2 pF and fast_hot, the crossings of the corners 
 
 | Path | Contents |
 | --- | --- |
-| spice/csa.spice | core amplifier, Cf, Mf with its bootstrap and replica, opening switch, bias |
+| spice/csa.spice | core amplifier, Cf, Mf with its bootstrap, replicas and restoring path, opening switch |
+| spice/bias.spice | the core's bias lines from ibias, with their filters |
+| layout/csa.py | draws the csa cell (build/gds/csa.gds) |
+| layout/plot.py | writes doc/csa_layout.png from the layout |
 | spice/follower.spice | native source follower |
-| spice/saturation_detector.spice | comparators with a vref-referenced resistor string and a set/reset latch |
-| spice/reset_sink.spice | two-stage op-amp, sink NMOS, res_high_po, steering pair |
+| spice/saturation_detector.spice | trigger comparator on a vref-referenced resistor string, release comparator against vbl, set/reset latch |
+| spice/reset_sink.spice | two-stage op-amp, sink NMOS, res_high_po, steering switch and dump |
 | spice/channel.spice | the channel, included by the testbenches |
-| benches/ | ngspice testbenches, one for each testbench of the signoff configuration |
+| benches/ | ngspice testbenches, one for each testbench of the signoff configurations |
+| runs/ | configurations for records outside CI (crossings, schematic-only figures) |
+| tests/faults/ | planted faults, applied to a copy by signoff |
 | fagre/ | measurements that turn each run's tables into figures |
 | doc/design_review.rst | review findings, their fixes and the figures that cover them |
 | doc/design_notes.rst | design failures met, with cause and fix |
