@@ -247,5 +247,6 @@ Review of the revised plan
        own: a fast restore, no preset, comparator offset, weak-inversion
        mirrors, and no DC threshold.
      - risks startup, agreement, mismatch twins
-     - See design note 15 and the pending list.
+     - Built and simulated, not merged: the trigger spread over the samples
+       is 32 mV at out against 8 mV (design note 23).
      - startup ``settle_us``; reset ``residual_pct`` at slow_cold
