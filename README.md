@@ -18,29 +18,31 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from `signoff sim signoff/fagre.toml BENCH --corner tt,slow_cold,fast_hot --samples 0` and `--corner tt --samples 10` on the netlists of this revision, with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. These runs use the same decks, netlists and seeds as the `signoff run` that `.ci/run` makes. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). Nothing here comes from the model, which is not built yet.
+The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of this revision (CI wall time 1133 s on 8 cores), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). Nothing here comes from the model, which is not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | ENC, 4 pF, 1 us CR-RC | 300 e- | 281.2 e- | 282.7 e- | 284.4 e- | 277.9 to 285.3 e- | met |
 | ENC stretch | 250 e- | 281.2 e- | 282.7 e- | 284.4 e- | | missed (stretch) |
-| rise time, 5 MeV, 4 pF | 20 ns | 8.70 ns | | 9.48 ns | 8.67 to 9.13 ns | met |
-| overshoot, 2 to 10 pF | 10% | 2.05% (2 pF) | | | up to 2.34% | met |
-| INL, 0.5 to 25 MeV | 0.3% | 0.015% | | 0.139% | 0.027 to 0.033% | met |
+| rise time, 5 MeV, 4 pF | 20 ns | 8.94 ns | 8.70 ns | 9.48 ns | 8.67 to 9.13 ns | met |
+| overshoot, 2 to 10 pF (worst, at 2 pF) | 10% | 2.05% | 2.02% | 1.85% | 0.41 to 2.34% | met |
+| INL, 0.5 to 25 MeV | 0.3% | 0.027% | 0.015% | 0.139% | 0.027 to 0.033% | met |
 | reset line residual | 0.3% | 0.036% | no 30 MeV reset | 0.136% | 0.13 to 0.63%, 5 over | pending |
-| power, tt 3.3 V | 6 mW | 1.96 mW | | | 2.18 to 2.28 mW | met |
+| power, tt 3.3 V | 6 mW | 2.20 mW | | | 2.18 to 2.28 mW | met |
 | reset ns per MeV, tt | 35.1 to 38.7 | 36.97 | | | 36.91 to 37.08 | met |
 | channel errors | 0 | 0 | 0 | 1 | 0 in every sample | pending |
-| sink loop overshoot | 10% | under 0.005% | | | under 0.003% | met |
+| sink loop overshoot | 10% | 0.003% | 0.002% | 0.004% | under 0.003% | met |
 | detector loop overshoot | 10% | 3.75% | 3.23% | 5.07% | 3.70 to 3.86% | met |
 | return undershoot, 5 and 25 MeV | 10% | 8.03% | 6.41% | 9.10% | 7.11 to 9.07% | met |
-| start-up settling | 500 us | 264 us | | 327 us | 246 to 277 us | met |
-| recovery after 250 MeV (stretch) | 16 us | 8.3 us | no 30 MeV reset | 7.6 us | | met where measured |
+| start-up settling | 500 us | 264 us | 294 us | 327 us | 246 to 277 us | met |
+| recovery after 250 MeV (stretch) | 16 us | 8.3 us | not measured | 7.6 us | | met where measured |
 | FWHM and model agreement | 0.1%, 1.5% | | | | | not built |
 
-Blank cells lie between the tt and worst values shown. The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area is 107,112 um2, with 118.5 fF of wiring on the input node (at most 150 fF) and 55.8 fF on mf_gate besides Cboot's 1.94 pF.
+The reset line residual at tt and fast_hot and the recovery figures are printed by the reset bench of the same run; the row has no value at slow_cold because the 30 MeV event starts no reset there.
 
-Other figures of the same runs (extracted core unless stated):
+The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area (csa.area_um2) is 107,112 um2. The extracted netlist (`signoff extract signoff/csa.toml csa`) holds 118.5 fF of wiring on the input node (at most 150 fF) and 55.8 fF on mf_gate besides Cboot's 1.94 pF.
+
+Other figures, from the detector and reset benches of `signoff sim signoff/fagre.toml` on the same netlists and seeds (extracted core). The reset bench gives none at slow_cold, where its 30 MeV event starts no reset.
 
 | Figure | tt | slow_cold | fast_hot | 10 samples at tt |
 | --- | --- | --- | --- | --- |
@@ -54,9 +56,7 @@ Other figures of the same runs (extracted core unless stated):
 | Mf's gate below vdd | 0.42 V | 0.53 V | 0.30 V | |
 | Mf's drop (in to out at idle) | 47 mV | 35 mV | 60 mV | |
 
-On the schematic (`--schematic`, same corners) the Cboot shift is 1.7 mV (tt) and 2.3 mV (fast_hot) and the charge balance is within 0.7 fC (tt) and 8.3 fC (fast_hot), so most of the extracted figures come from the drawn core's wiring (design note 21). Mf's charge before the opening differs by 0.069 fC (tt) and 0.012 fC (fast_hot) between 30 and 75 MeV (`make mf-charge`, schematic, since extraction renumbers the devices). The reset bench was run once with a 2 pF detector at fast_hot on the extracted core: the input peaks at 5.449 V (under 5.5 V), every reset completes, and the 250 MeV reset lasts 8.3643 us against 8.3630 us with 4 pF (0.016%). The shortest benches were also run at the crossings of the corners (design notes, table of crossings).
-
-CI wall time: see the last line of `.ci/run`; the sign-off run of this revision is recorded in the design notes.
+On the schematic (`--schematic`, same corners) the Cboot shift is 1.7 mV (tt) and 2.3 mV (fast_hot) and the charge balance is within 0.7 fC (tt) and 8.3 fC (fast_hot). The Cboot shift on the extracted core comes from the wiring of the restoring switch's floating node (design note 21). The 28 fC of charge balance appears on the extracted core alone, is the same for every energy from 75 to 250 MeV, and leaves the reset line straight at tt; its path is not found yet. Mf's charge before the opening differs by 0.069 fC (tt) and 0.012 fC (fast_hot) between 30 and 75 MeV (`make mf-charge`, schematic, since extraction renumbers the devices). The reset bench was run once with a 2 pF detector at fast_hot on the extracted core: the input peaks at 5.449 V (under 5.5 V), every reset completes, and the 250 MeV reset lasts 8.3643 us against 8.3630 us with 4 pF (0.016%). The shortest benches were also run at the crossings of the corners (design notes, table of crossings).
 
 ## Use
 
