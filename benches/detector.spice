@@ -1,14 +1,12 @@
 FAGRE detector: loop steps on vbl and vref, thresholds and delays against a driven output
+.include $ROOT/benches/reference.spice
 .include $ROOT/spice/saturation_detector.spice
 
 * bias reference as in the bias cell, 10 uA from the bench
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
-xref1 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xref2 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xref3 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xref4 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xref ibias bench_reference
 
 * steps at 5 us, one source a run
 .param vbl_step=0 vref_step=0
@@ -27,10 +25,7 @@ xdet vdd 0 out vbl vref ibias reset reset_b saturation_detector
 * second detector with its own bias and reference, out driven through 100 Ohm
 iprobe_bias vdd probe_ibias 10u
 rprobe_shunt vdd probe_ibias 100meg
-xprobe_ref1 probe_ibias probe_ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xprobe_ref2 probe_ibias probe_ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xprobe_ref3 probe_ibias probe_ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xprobe_ref4 probe_ibias probe_ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xprobe_ref probe_ibias bench_reference
 vprobe_ref probe_vref_source 0 0.6
 rprobe_ref probe_vref_source probe_vref 1k
 .param probe_low=1.0 probe_edge=5n

@@ -1,14 +1,12 @@
 FAGRE sink: 10 mV reference step while draining
+.include $ROOT/benches/reference.spice
 .include $ROOT/spice/channel.spice
 
 * bias reference as in the core amplifier, 10 uA from the bench
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
-xref1 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xref2 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xref3 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xref4 ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xref ibias bench_reference
 
 * reference with a 10 mV step at 5 us
 vref_source vref_source 0 pwl(0 0.6 5u 0.6 5.001u 0.61 12u 0.61)

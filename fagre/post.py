@@ -164,9 +164,9 @@ def reset(folder, vdd):
     time, out = table["time"], table["v(out)"]
     rise, fall = edges["250"]
     baseline = np.interp(CHARGE_START - 10e-9, time, out)
-    drained = _column(table, SWITCH_CURRENT) - LEAKAGE
+    sink_current = _column(table, SWITCH_CURRENT) - LEAKAGE
     feedback = measure.ramp_capacitance(
-        time, table["v(in)"] - out, drained, fall - RAMP_WINDOW[0], fall - RAMP_WINDOW[1])
+        time, table["v(in)"] - out, sink_current, fall - RAMP_WINDOW[0], fall - RAMP_WINDOW[1])
     figures["feedback_pf"] = feedback * 1e12
 
     for energy in RESET_ENERGIES:
