@@ -13,13 +13,18 @@ option numdgt=8
 
 * events, one a run
 * A device current is a waveform only when saved before the transient, and
-* reset forgets the saves, so they follow it.
+* reset forgets the saves, so they follow it. The 2 ns step places the release
+* edge to about 1 ns. Only the largest event runs on to its baseline.
 foreach energy 30 75 125 190 250
   alterparam energy=$energy
   reset
   save v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate)
   save @m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]
-  tran 2n 24u 0 10n
+  let stop = 2u + $energy * 45n
+  if $energy = 250
+    let stop = 23u
+  end
+  tran 2n $&stop 0 2n
   wrdata reset_{$energy}.txt v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate) @m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]
 end
 .endc

@@ -135,11 +135,12 @@ Review of the first channel
        release 0.32 V below the baseline left about 7 MeV on Cf, so the 5 MeV
        event after a 250 MeV reset read 3.3% low.
      - blocks function
-     - The follower drives a separate node that a switch joins to mf_gate. Both
-       the switch and the pull-up's source switch open while reset is high, so
-       the path is cut in both directions and the charge the follower took
-       before the trigger returns at the release. The follower's gate is held
-       by a 30 by 30 um MIM. The release comparator reads out against vbl
+     - The follower drives a separate node that a switch joins to mf_gate.
+       While idle the switch's gate sits on the follower's gate, so it passes
+       at most about 10 nA and the follower's node stays put while mf_gate
+       swings before the trigger. While reset is high the switch is off, so
+       the path is cut in both directions (design notes 21, 24, 25). The
+       follower's gate is held by a 30 by 30 um MIM. The release comparator reads out against vbl
        directly, 34 mV below it, and vbl is now a replica of out's baseline.
      - reset ``gate_shift_mv`` and ``baseline_offset_mv``; detector
        ``release_offset_mv``; channel ``errors`` at every corner and sample
@@ -160,11 +161,13 @@ Review of the first channel
        input and the PMOS steering switch both had their gates at vdd while
        idle, and conducted once the input passed vdd plus a threshold.
      - blocks reset_linearity
-     - The opening switch is a native NMOS gated by reset_b, so opening it
-       takes no charge from the input and it is off whenever the input is
-       above vdd less a threshold. The steering switch is an NMOS gated by
-       reset, off while idle however high the input goes. No device with its
-       source on the input has its gate at vdd while idle.
+     - The opening switch is a native NMOS, gated from rep_gate while idle and
+       pulled to vss during a reset, so opening it takes no charge from the
+       input and it is off however high the input goes. A second native
+       switch holds Mf's drain on the input replica's level during a reset,
+       and both sit beside Mf (design note 26). The steering switch is an
+       NMOS gated by reset, off while idle however high the input goes. No
+       device with its source on the input has its gate at vdd while idle.
      - reset ``charge_balance_fc``; the reset bench at 2 pF and fast_hot, run
        once (README)
    * - 14

@@ -3,16 +3,18 @@ import sys
 
 import klayout.db as db
 
-# restoring path and opening switch: name, kind, w, l, nf, drain, gate, source, body
+# restoring path and its switches: name, kind, w, l, nf, drain, gate, source, body
 # nf > 1 is drawn as nf single-finger copies side by side
 SMALL_DEVICES = [
-    ("xm6", "nvt", 1, 1, 1, "in", "reset_b", "mf_drain", "vss"),
-    ("xs1", "pmos", 0.42, 0.5, 1, "hold", "reset", "mf_gate", "vdd"),
+    ("xo1", "nmos", 0.42, 0.5, 1, "open_gate", "reset", "vss", "vss"),
+    ("xo2", "pmos", 0.42, 4, 1, "open_gate", "reset", "rep_gate", "vdd"),
+    ("xs1", "pmos", 1, 1, 1, "hold", "switch_gate", "mf_gate", "vdd"),
+    ("xg1", "nmos", 0.42, 4, 1, "switch_gate", "reset_b", "level", "vss"),
+    ("xg2", "pmos", 0.42, 0.5, 1, "switch_gate", "reset_b", "vdd", "vdd"),
     ("xt5", "pmos", 2, 10, 1, "follower_drain", "level", "hold", "vdd"),
     ("xt4", "pmos", 2, 10, 1, "level", "level", "rep_gate", "vdd"),
-    ("xt8", "pmos", 2, 20, 1, "hold", "pullup_bias", "pullup_source", "vdd"),
+    ("xt8", "pmos", 2, 20, 1, "hold", "pullup_bias", "vdd", "vdd"),
     ("xt7", "pmos", 2, 20, 1, "pullup_bias", "pullup_bias", "vdd", "vdd"),
-    ("xt9", "pmos", 0.42, 0.5, 1, "pullup_source", "reset", "vdd", "vdd"),
     ("xt6a", "nmos", 2, 20, 1, "pullup_bias", "nano_sink", "pullup_mid", "vss"),
     ("xt6b", "nmos", 2, 20, 1, "pullup_mid", "nano_sink", "vss", "vss"),
     ("xt11", "nmos", 4, 20, 1, "follower_drain", "nano_sink", "vss", "vss"),
@@ -29,8 +31,11 @@ SMALL_DEVICES = [
     ("xr8", "nmos", 2.8, 8, 1, "vbl", "ibias", "vss", "vss"),
 ]
 
-# Mf, its baseline replica and the gate target, side by side inside one substrate ring
+# opening switches, Mf, its baseline replica and the gate target, side by side inside one substrate ring
+# The opening switches sit against Mf, so that the node between them carries almost no wiring.
 MF_DEVICES = [
+    ("xm6", "nvt", 1, 1, 1, "in", "open_gate", "mf_drain", "vss"),
+    ("xm6b", "nvt", 1, 1, 1, "mf_drain", "reset", "in_replica", "vss"),
     ("xmf", "nvt", 1, 20, 1, "mf_drain", "mf_gate", "out", "vss"),
     ("xr7", "nvt", 100, 20, 10, "in_replica", "rep_gate", "vbl", "vss"),
     ("xr3", "nvt", 52, 10, 4, "rep_gate", "rep_gate", "in_replica", "vss"),
@@ -39,9 +44,9 @@ MF_DEVICES = [
 # top plate first, as in the schematic
 CBOOT_PLATES = ("mf_gate", "amp_out")
 
-# Mf's ring follows this device. Everything on in, mf_gate and hold, and the pairs matched
+# Mf's ring follows this device. Everything on mf_gate and hold, and the pairs matched
 # to the follower and the pull-up, sit between Cf and the ring to keep those nodes short.
-RING_AFTER = "xt9"
+RING_AFTER = "xt7"
 
 # this device and the ones after it are mirrored into row A, after the filter capacitors
 ROW_A_FROM = "xt3"
@@ -55,8 +60,8 @@ PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink",
 TRACKS = [
     "vss", "in", "ncas", "fold", "fold_source", "nsink", "pbias", "ibias", "nano", "vbl",
     "replica_drain", "in_replica", "rep_gate", "nano_sink", "pullup_bias", "sink_mid", "hold",
-    "pullup_mid", "level", "follower_drain", "pullup_source", "reset", "reset_b", "mf_drain", "out",
-    "mf_gate", "amp_out", "vdd",
+    "pullup_mid", "level", "follower_drain", "switch_gate", "open_gate", "reset", "reset_b", "out",
+    "mf_gate", "amp_out", "vdd", "mf_drain",
 ]
 WIDE_TRACKS = {"vdd": 1.2, "vss": 1.2}
 # extra space on each side of a track
