@@ -150,9 +150,10 @@ Review of the first channel
        after 25 MeV.
      - risks the model, pile-up
      - Cboot is eight 11 um MIM units with their top plates on mf_gate, 55 to
-       74 times the rest of mf_gate's capacitance, and the restore's time
-       constant is 42 to 54 us. The undershoot is held under the locked 10% by
-       Mf's reverse current (Mf's drop is 36 to 59 mV), not by a zero in the
+       74 times the rest of mf_gate's capacitance. The restore's time constant
+       is 42 to 54 us from the follower, and the restoring switch adds an
+       estimated 5 us (design note 25). The undershoot is held under the
+       locked 10% by Mf's reverse current (Mf's drop is 36 to 59 mV), not by a zero in the
        restoring path (see finding 19).
      - tail ``undershoot_pct`` (return_stability) and ``return_us``
    * - 13
@@ -234,15 +235,15 @@ Review of the revised plan
      - blocks inl, reset_linearity
      - Cboot is 55 to 74 times the rest of mf_gate's capacitance, with its top
        plates on mf_gate, and the restore's time constant is 42 to 54 us over
-       the corners.
+       the corners, plus an estimated 5 us from the restoring switch.
      - linearity ``inl_pct``; mf_charge ``mf_charge_fc``
    * - 21
      - The release budget: the comparator's delay, its spread and a release
        far below the baseline leave up to 1.8 MeV on Cf.
      - risks function
-     - Release 34 mV below vbl (33.9 to 34.5 mV over the corners, 2.6 mV
-       spread). Its delay is 20 to 23 ns, over the plan's 15 ns, which adds
-       8 mV at the fastest ramp.
+     - Release 35 to 37 mV below vbl over the corners, 2.0 mV one sigma
+       over the samples, and its delay 12.3 to 13.1 ns (design note 28), which
+       adds up to 21 mV at the fastest ramp.
      - detector ``release_offset_mv`` and ``release_delay_ns``; reset
        ``gate_shift_mv``
    * - 22

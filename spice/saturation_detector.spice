@@ -107,7 +107,7 @@ xml3a x n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=
 xmx1p set_b x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up lowers the threshold
 xmx1n set_b x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
 
-* release tail, four copies of the string current
+* release tail, eight copies of the string current
 xrd201 vdd rd201 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rd0
 xrd202 rd201 rd202 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrd203 rd202 rd203 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
@@ -122,24 +122,56 @@ xmt4a t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 xmt4b t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 xmt4c t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 xmt4d t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+xmt4e t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+xmt4f t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+xmt4g t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
+xmt4h t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 
 * release comparator, out against vbl with a built-in offset
-* ra carries 4 ua at the balance, 27 mv, and the body effect of xmi4b adds the rest of the 35 mv.
-* No buffer of vbl lies in this path, so the release spread is the pair's alone.
+* ra carries 8 ua at the balance, 27 mv, and the body effect of xmi4b adds the rest of the 35 mv.
+* The first stage loads are poly to a common node, so no load threshold adds to the release spread.
 xmi4a n4a out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, out side
 xmi4b n4b vbl s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi4a
-xra1 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ three units in parallel
+xra1 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ six units in parallel
 xra2 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra3 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xml4a n4a n4a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, fast and low gain
-xml4b n4b n4b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml4a
-xmt5 t5 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output stage tail
-xmi5a y n4a t5 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output stage
-xmi5b n5 n4b t5 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmi5a
+xra4 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra5 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra6 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, holds cm 0.64 v below vdd
+xrc2 rc1 cm vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrla1 cm rla1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, gain 5 with a 2 ns pole
+xrla2 rla1 n4a vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrlb1 cm rlb1 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rla
+xrlb2 rlb1 n4b vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+
+* second stage
+* The cascodes keep the swing of y off n4a, whose 40 kohm load made a miller integrator of xmi5a.
+xmt5 t5 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 ua tail
+xmi5a y0 n4a t5 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ offset divided by the first stage gain
+xmi5b n50 n4b t5 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmi5a
+xmc5a y cm y0 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate on the load common mode
+xmc5b n5 cm n50 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmc5a
 xml5b n5 n5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 xml5a y n5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml5b
-xmy1p clear_b y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak copy of xml5a, trips before the balance and tracks it
-xmy1n clear_b ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pull-down
+xry1 y ry1 vss sky130_fd_pr__res_high_po w=1 l=60 $ six units, gain 5 and a 2 ns pole at y
+xry2 ry1 ry2 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xry3 ry2 ry3 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xry4 ry3 ry4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xry5 ry4 ry5 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xry6 ry5 n5 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+
+* clear_b from y, tripping just below the balance of the second stage
+xmy1p rel y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xml5a, 5 ua at the balance
+xmy1na rel ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 ua unit, short to keep rel light
+xmy1nb rel ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 ua unit, short to keep rel light
+xmy1nc rel ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 ua unit, short to keep rel light
+xmy2p rel_b rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmy2n rel_b rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+* clear_b falls fast at the release and rises gently on every event, because a sharp rise
+* kicked qb and, at a coarse time step, flipped the latch on a 5 MeV event.
+xmy3p clear_b rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ weak, slow rise
+xmy3n clear_b rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp fall into the latch
 
 * set-reset latch
 xmq1 q set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum nand
@@ -198,6 +230,11 @@ cw_t5 t5 vss 2f
 cw_n5 n5 vss 2f
 cw_y y vss 3f
 cw_clear_b clear_b vss 3f
+cw_cm cm vss 3f
+cw_y0 y0 vss 2f
+cw_n50 n50 vss 2f
+cw_rel rel vss 2f
+cw_rel_b rel_b vss 2f
 cw_q q vss 3f
 cw_qb qb vss 3f
 cw_q3 q3 vss 2f
@@ -274,5 +311,13 @@ cw_rd204 rd204 vss 2f
 cw_rd205 rd205 vss 2f
 cw_rd206 rd206 vss 2f
 cw_rd207 rd207 vss 2f
+cw_rc1 rc1 vss 2f
+cw_rla1 rla1 vss 2f
+cw_rlb1 rlb1 vss 2f
+cw_ry1 ry1 vss 2f
+cw_ry2 ry2 vss 2f
+cw_ry3 ry3 vss 2f
+cw_ry4 ry4 vss 2f
+cw_ry5 ry5 vss 2f
 
 .ends saturation_detector
