@@ -24,7 +24,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 crossings: setup layout
-	signoff sim runs/crossings.toml step sink detector linearity channel --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high,sf,fs --samples 0
+	signoff sim runs/crossings.toml step sink detector linearity channel tail --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high,sf,fs --samples 0
 
 mf-charge: setup
 	signoff sim runs/schematic.toml mf_charge --corner tt,slow_cold,fast_hot --samples 0

@@ -10,11 +10,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+option reltol=1e-4
 
 * events, one a run
 * A device current is a waveform only when saved before the transient, and
 * reset forgets the saves, so they follow it. The 2 ns step places the release
-* edge to about 1 ns. Only the largest event runs on to its baseline.
+* edge to about 1 ns. The charge balance weighs fC against the 5 to 11 pC that the
+* sink drains, so the relative tolerance is 1e-4, not the default 1e-3, which is worth
+* 5 to 11 fC of that charge. Single points still carry up to about 4 fC of the
+* simulator's error at this step (design note 27). Only the largest event runs on to
+* its baseline.
 foreach energy 30 75 125 190 250
   alterparam energy=$energy
   reset

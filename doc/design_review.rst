@@ -150,11 +150,13 @@ Review of the first channel
        after 25 MeV.
      - risks the model, pile-up
      - Cboot is eight 11 um MIM units with their top plates on mf_gate, 55 to
-       74 times the rest of mf_gate's capacitance. The restore's time constant
-       is 42 to 54 us from the follower, and the restoring switch adds an
-       estimated 5 us (design note 25). The undershoot is held under the
-       locked 10% by Mf's reverse current (Mf's drop is 36 to 59 mV), not by a zero in the
-       restoring path (see finding 19).
+       74 times the rest of mf_gate's capacitance (before the damping branch,
+       which adds 4.6 fF of wiring). The restore's time constant is 42 to 54 us
+       from the follower, and the restoring switch adds an estimated 5 us
+       (design note 25). A damping branch in the restoring path (finding 19,
+       design note 29) holds the undershoot at 1.6 to 2.7% over the corners
+       and samples (extracted), and 25 MeV returns within 1% of full scale in
+       72 to 90 us.
      - tail ``undershoot_pct`` (return_stability) and ``return_us``
    * - 13
      - Charge enters or leaves the input during a reset by paths other than the
@@ -222,18 +224,26 @@ Review of the revised plan
      - The bootstrapped, restored Mf is damped only by its reverse current, and
        damping it that way costs ENC.
      - blocks return_stability or enc
-     - Partly open. A zero in the restoring path was not found that keeps the
-       gate on amp_out in the first microsecond without sensing amp_out's
-       swing linearly at nA currents or loading mf_gate. The damping comes from
-       Mf's reverse current, and ENC stays under the 285 e- schematic budget
-       at every corner.
-     - tail ``undershoot_pct``; noise ``enc_e``
+     - A damping branch joins mf_gate to an 18.5 pF MIM from amp_out through
+       a PMOS at the restoring follower's density, gated from its own copy of
+       the follower's gate. The capacitor holds Cboot's idle voltage, so the
+       branch pulls Cboot's voltage, not mf_gate's, back to idle: the zero in
+       the restoring path. Near idle it conducts an estimated four times the
+       restore's conductance and it pinches off for larger excursions, so a
+       large pulse is not slowed (design note 29). Undershoot 2.15%, 1.58% and
+       2.66% at tt, slow_cold and fast_hot, 1.57 to 2.75% over the samples
+       (aim 2%, met at slow_cold only); ENC fell to 274.6 to 277.9 e-
+       (extracted). Mf's drop is unchanged, so its reverse current still
+       costs the noise that a larger drop would save.
+     - tail ``undershoot_pct`` (return_stability) and ``return_us``; noise
+       ``enc_e``; startup ``settle_us``; reset ``gate_shift_mv``
    * - 20
      - Cboot at four times Mf's gate-to-drain capacitance loses 20% of the
        swing, and a restore faster than 24 to 31 us moves the gate in the
        first microsecond.
      - blocks inl, reset_linearity
-     - Cboot is 55 to 74 times the rest of mf_gate's capacitance, with its top
+     - Cboot is 55 to 74 times the rest of mf_gate's capacitance (before the
+       damping branch's 4.6 fF of wiring), with its top
        plates on mf_gate, and the restore's time constant is 42 to 54 us over
        the corners, plus an estimated 5 us from the restoring switch.
      - linearity ``inl_pct``; mf_charge ``mf_charge_fc``

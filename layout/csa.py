@@ -9,10 +9,12 @@ SMALL_DEVICES = [
     ("xo1", "nmos", 0.42, 0.5, 1, "open_gate", "reset", "vss", "vss"),
     ("xo2", "pmos", 0.42, 4, 1, "open_gate", "reset", "rep_gate", "vdd"),
     ("xs1", "pmos", 1, 1, 1, "hold", "switch_gate", "mf_gate", "vdd"),
+    ("xd1", "pmos", 1, 2, 1, "damp", "damp_gate", "mf_gate", "vdd"),
     ("xg1", "nmos", 0.42, 4, 1, "switch_gate", "reset_b", "level", "vss"),
     ("xg2", "pmos", 0.42, 0.5, 1, "switch_gate", "reset_b", "vdd", "vdd"),
     ("xt5", "pmos", 2, 10, 1, "follower_drain", "level", "hold", "vdd"),
     ("xt4", "pmos", 2, 10, 1, "level", "level", "rep_gate", "vdd"),
+    ("xd2", "pmos", 2, 10, 1, "damp_gate", "damp_gate", "rep_gate", "vdd"),
     ("xt8", "pmos", 2, 20, 1, "hold", "pullup_bias", "vdd", "vdd"),
     ("xt7", "pmos", 2, 20, 1, "pullup_bias", "pullup_bias", "vdd", "vdd"),
     ("xt6a", "nmos", 2, 20, 1, "pullup_bias", "nano_sink", "pullup_mid", "vss"),
@@ -20,6 +22,8 @@ SMALL_DEVICES = [
     ("xt11", "nmos", 4, 20, 1, "follower_drain", "nano_sink", "vss", "vss"),
     ("xt1a", "nmos", 2, 20, 1, "level", "nano_sink", "sink_mid", "vss"),
     ("xt1b", "nmos", 2, 20, 1, "sink_mid", "nano_sink", "vss", "vss"),
+    ("xd3a", "nmos", 2, 20, 1, "damp_gate", "nano_sink", "damp_mid", "vss"),
+    ("xd3b", "nmos", 2, 20, 1, "damp_mid", "nano_sink", "vss", "vss"),
     ("xt2", "nmos", 6, 20, 1, "nano_sink", "nano_sink", "vss", "vss"),
     ("xt3", "pmos", 1, 20, 1, "nano_sink", "nano", "vdd", "vdd"),
     ("xr6", "pmos", 80, 20, 4, "rep_gate", "nano", "vdd", "vdd"),
@@ -51,8 +55,11 @@ RING_AFTER = "xt7"
 # this device and the ones after it are mirrored into row A, after the filter capacitors
 ROW_A_FROM = "xt3"
 
+# damping capacitor: units, size, top and bottom plate; one row above row B at the right end
+DAMPING_CAP = (8, 34, "amp_out", "damp")
+
 # filter capacitors to vss: name, size, top plate
-FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level")]
+FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level"), ("xcg", 15, "damp_gate")]
 
 PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b"]
 
@@ -60,8 +67,8 @@ PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink",
 TRACKS = [
     "vss", "in", "ncas", "fold", "fold_source", "nsink", "pbias", "ibias", "nano", "vbl",
     "replica_drain", "in_replica", "rep_gate", "nano_sink", "pullup_bias", "sink_mid", "hold",
-    "pullup_mid", "level", "follower_drain", "switch_gate", "open_gate", "reset", "reset_b", "out",
-    "mf_gate", "amp_out", "vdd", "mf_drain",
+    "pullup_mid", "level", "damp_gate", "damp_mid", "follower_drain", "switch_gate", "open_gate", "reset", "reset_b", "out",
+    "mf_gate", "amp_out", "damp", "vdd", "mf_drain",
 ]
 WIDE_TRACKS = {"vdd": 1.2, "vss": 1.2}
 # extra space on each side of a track
@@ -369,6 +376,26 @@ def single_mim(x0, y0, size, top_net, bottom_net):
     return x0 + size + 4.0
 
 
+# A row of units on one bottom plate, top plates strapped on met4. It needs no dummies:
+# only its time constant matters, not a ratio. Both terminals leave downwards on met3,
+# at the given columns, which must be clear of every other stub.
+def mim_row(x0, y0, count, size, top_net, bottom_net, top_x, bottom_x):
+    gap = 2.0
+    x2 = x0 + count * (size + gap) - gap + 2.0
+    box("met3", x0, y0, x2, y0 + size + 2.0)
+    centres = [mim_unit(x0 + 1.0 + i * (size + gap), y0 + 1.0, size) for i in range(count)]
+    yc = centres[0][1]
+    box("met4", centres[0][0], yc - 0.25, centres[-1][0], yc + 0.25)
+    # the top plate drops on met4 from the strap to a landing just below the bottom plate
+    land = y0 - 2.0
+    box("met4", min(top_x, centres[0][0]) - 0.25, yc - 0.25, max(top_x, centres[0][0]) + 0.25, yc + 0.25)
+    box("met4", top_x - 0.25, land, top_x + 0.25, yc + 0.25)
+    via_stack(top_x - 0.5, land, top_x + 0.5, land + 1.0, "met3", "met4")
+    stub(top_net, top_x, land + 0.5, "b")
+    stub(bottom_net, bottom_x, y0 + 0.5, "b")
+    return x2
+
+
 # Magic reports the length of the poly-resistor marker, so l is drawn on that layer.
 def poly_resistor(x0, y0, w, l, left_net, right_net):
     head = 2.3
@@ -486,7 +513,7 @@ poly_resistor(x, yb, 25, 61, "fold_source", "vss")
 x = x + 61 + 8.0
 
 # dominant-pole capacitor
-x = single_mim(x, yb, 25, "amp_out", "vss") + 5.0
+x = single_mim(x, yb, 22, "amp_out", "vss") + 5.0
 
 # bias filters
 for name, size, net in FILTER_CAPS:
@@ -531,7 +558,16 @@ ring(*mf_ring, "p", pins=[("vss", ring_x1 + 1.0, "b")])
 x += 4.0
 
 # restoring path, one slot per finger
-small_devices(x, row_b, SMALL_DEVICES[leading:tail])
+right_end = small_devices(x, row_b, SMALL_DEVICES[leading:tail])
+
+# damping capacitor above the right end of row B, its two drops in columns clear of row B's stubs
+count, size, top_net, bottom_net = DAMPING_CAP
+cap_width = count * (size + 2.0)
+cap_x = right_end - cap_width
+taken = [s[1] for s in stubs if s[3] == "b"]
+clear = [c / 2 for c in range(int(2 * cap_x) + 4, int(2 * right_end) - 4)
+         if all(abs(c / 2 - t) >= 1.2 for t in taken)]
+mim_row(cap_x, mf_ring[3] + 4.0, count, size, top_net, bottom_net, clear[0], clear[-1])
 
 # channel tracks with the stubs that land on them
 for net in TRACKS:

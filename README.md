@@ -79,7 +79,7 @@ On the schematic (`--schematic`, tt) the Cboot shift is 0.26 mV and the charge b
 
 | Path | Contents |
 | --- | --- |
-| spice/csa.spice | core amplifier, Cf, Mf with its bootstrap, replicas and restoring path, opening switches |
+| spice/csa.spice | core amplifier, Cf, Mf with its bootstrap, replicas, restoring path and damping branch, opening switches |
 | spice/bias.spice | the core's bias lines from ibias, with their filters |
 | layout/csa.py | draws the csa cell (build/gds/csa.gds) |
 | layout/plot.py | writes doc/csa_layout.png from the layout |
