@@ -1,6 +1,6 @@
 # FAGRE
 
-FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a 1 pF MIM feedback capacitor, so out falls by 1.1 V for 25 MeV. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts 36.9 ns per MeV and the range extends to 250 MeV.
+FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a 1 pF MIM feedback capacitor, so out falls by 1.1 V for 25 MeV. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts about 37 ns per MeV and the range extends to 250 MeV.
 
 ```
              +--------------------- Cf 1 pF (4 MIM units) -------------------+
@@ -18,31 +18,31 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in this file (CI wall time 1113 s on 8 cores), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). Nothing here comes from the model, which is not built yet.
+The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in this file (CI wall time 1169 s on 8 cores), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs or from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). Nothing here comes from the model, which is not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ENC, 4 pF, 1 us CR-RC | 300 e- | 279.5 e- | 280.3 e- | 283.2 e- | 275.8 to 282.5 e- | met |
-| ENC stretch | 250 e- | 279.5 e- | 280.3 e- | 283.2 e- | | missed (stretch) |
-| rise time, 5 MeV, 4 pF | 20 ns | 8.90 ns | 8.65 ns | 9.42 ns | 8.63 to 9.04 ns | met |
-| overshoot, 2 to 10 pF (worst, at 2 pF) | 10% | 2.07% | 2.05% | 1.88% | 0.27 to 2.40% | met |
-| INL, 0.5 to 25 MeV | 0.3% | 0.028% | 0.015% | 0.147% | 0.026 to 0.034% | met |
-| reset line residual | 0.3% | 0.038% | no 30 MeV reset | 0.065% | 0.008 to 0.095% | pending (slow_cold) |
-| power, tt 3.3 V | 6 mW | 2.23 mW | | | 2.18 to 2.28 mW | met |
-| reset ns per MeV, tt | 35.1 to 38.7 | 37.12 | | | 36.96 to 37.20 | met |
+| ENC, 4 pF, 1 us CR-RC | 300 e- | 274.6 e- | 276.3 e- | 277.9 e- | 270.7 to 284.2 e- | met |
+| ENC stretch | 250 e- | 274.6 e- | 276.3 e- | 277.9 e- | | missed (stretch) |
+| rise time, 5 MeV, 4 pF | 20 ns | 8.64 ns | 8.26 ns | 9.35 ns | 8.37 to 8.80 ns | met |
+| overshoot, 2 to 10 pF (worst, at 2 pF) | 10% | 2.38% | 2.51% | 1.98% | 0.28 to 2.81% | met |
+| INL, 0.5 to 25 MeV | 0.3% | 0.028% | 0.015% | 0.146% | 0.026 to 0.031% | met |
+| reset line residual | 0.3% | 0.037% | no 30 MeV reset | 0.082% | 0.011 to 0.101% | pending (slow_cold) |
+| power, tt 3.3 V | 6 mW | 2.23 mW | | | 2.18 to 2.30 mW | met |
+| reset ns per MeV, tt | 35.1 to 38.7 | 37.09 | | | 37.04 to 37.27 | met |
 | channel errors | 0 | 0 | 0 | 0 | 0 in every sample | met |
 | sink loop overshoot | 10% | 0.003% | 0.002% | 0.004% | under 0.003% | met |
 | detector loop overshoot | 10% | 3.75% | 3.23% | 5.07% | 3.70 to 3.86% | met |
-| return undershoot, 5 and 25 MeV | 10% | 7.89% | 6.27% | 8.97% | 6.99 to 9.03% | met |
-| start-up settling | 500 us | 190 us | 237 us | 207 us | 182 to 203 us | met |
+| return undershoot, 5 and 25 MeV (aim 2%) | 10% | 2.15% | 1.58% | 2.66% | 1.57 to 2.75% | met |
+| start-up settling | 500 us | 260 us | 125 us | 279 us | 102 to 291 us | met |
 | recovery after 250 MeV (stretch) | 16 us | 8.4 us | not measured | 7.6 us | | met where measured |
 | FWHM and model agreement | 0.1%, 1.5% | | | | | not built |
 
-The reset line residual at tt and fast_hot and the recovery figures are printed by the reset bench of the same run; the row has no value at slow_cold because the 30 MeV event starts no reset there.
+The reset line residual at tt and fast_hot and the recovery figures are printed by the reset bench of the same run; the row has no value at slow_cold because the 30 MeV event starts no reset there. The return is damped by a branch in the restoring path (design note 29); 25 MeV comes back within 1% of full scale in 80 us (tt), 72 us (slow_cold) and 90 us (fast_hot), 72.5 to 88.0 us over the samples (tail bench `return_us`, aim 100 us).
 
-The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area (csa.area_um2) is 113,050 um2. The extracted netlist (`signoff extract signoff/csa.toml csa`) holds 130.8 fF of wiring on the input node (at most 150 fF) and 58.6 fF on mf_gate besides Cboot's 1.94 pF.
+The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area (csa.area_um2) is 128,130 um2. The extracted netlist (`signoff extract signoff/csa.toml csa`) holds 133.3 fF of wiring on the input node (at most 150 fF) and 63.2 fF on mf_gate besides Cboot's 1.94 pF.
 
-Other figures, from the detector, reset and noise benches of `signoff sim signoff/fagre.toml` on the same netlists and seeds (extracted core). The reset bench gives none at slow_cold, where its 30 MeV event starts no reset.
+Other figures, from the bench outputs of the same run (reset, noise) and from `signoff sim signoff/fagre.toml detector` on the same detector netlist and seeds, made before the damping branch, which the detector bench does not include. The reset bench gives none at slow_cold, where its 30 MeV event starts no reset.
 
 | Figure | tt | slow_cold | fast_hot | 10 samples at tt |
 | --- | --- | --- | --- | --- |
@@ -50,13 +50,13 @@ Other figures, from the detector, reset and noise benches of `signoff sim signof
 | trigger delay, 0.1 V and full overdrive | 10.1 and 5.5 ns | 9.8 and 6.8 ns | 10.3 and 4.4 ns | |
 | release, below vbl | 35.8 mV | 35.4 mV | 36.8 mV | 33.7 to 39.3 mV, 2.0 mV one sigma |
 | release delay at the sink's ramp | 12.5 ns | 12.3 ns | 13.0 ns | 12.4 to 12.6 ns |
-| Cboot shift across a 250 MeV reset | 1.7 mV | | 2.5 mV | 1.6 to 1.8 mV |
-| out 10 us after the 250 MeV release | -8.7 mV | | -8.6 mV | -11.2 to -5.5 mV |
-| input charge balance, worst energy | 2.0 fC | | 3.2 fC | 1.8 to 4.2 fC |
+| Cboot shift across a 250 MeV reset | 1.8 mV | | 2.7 mV | 1.5 to 2.0 mV |
+| out 10 us after the 250 MeV release | -8.9 mV | | -8.9 mV | -10.9 to -4.5 mV |
+| input charge balance, worst energy | 1.9 fC | | 3.8 fC | 1.7 to 4.2 fC |
 | Mf's gate below vdd | 0.42 V | 0.53 V | 0.30 V | |
-| Mf's drop (in to out at idle) | 47 mV | 36 mV | 60 mV | |
+| Mf's drop (in to out at idle) | 47 mV | 36 mV | 61 mV | |
 
-On the schematic (`--schematic`, tt) the Cboot shift is 0.26 mV and the charge balance within 1.3 fC. The one sample over 4 fC (sample 3, 125 MeV) reads 1.8 fC with a 1 ns step, so that figure carries a few fC of the simulator's own error at the bench's 2 ns step (design note 27). Mf's charge before the opening differs by 0.065 fC (tt) and 0.011 fC (fast_hot) between 30 and 75 MeV (`make mf-charge`, schematic, since extraction renumbers the devices). The reset bench was run once with a 2 pF detector at fast_hot on the extracted core: the input peaks at 5.443 V (under 5.5 V), every reset completes, and the 250 MeV reset lasts 8.3803 us against 8.3837 us with 4 pF (0.04%). These three runs were made before the release comparator's last change (design note 28), which they do not depend on except through the release itself. The shortest benches were also run at the crossings of the corners (design notes, table of crossings).
+The one sample over 4 fC (sample 3, 125 MeV, -4.2 fC) reads +2.1 fC with a 0.5 ns step, so that figure carries a few fC of the simulator's own error at the bench's 2 ns step (design note 27). Mf's charge before the opening differs by 0.031 fC (tt) and 0.003 fC (fast_hot) between 30 and 75 MeV (`make mf-charge`, schematic, since extraction renumbers the devices). The reset bench was run once with a 2 pF detector at fast_hot on the extracted core: the input peaks at 5.441 V (under 5.5 V), every reset completes, and the 250 MeV reset lasts 8.3711 us against 8.3733 us with 4 pF (0.03%). The shortest benches were also run at the crossings of the corners (design notes, table of crossings).
 
 ## Use
 
