@@ -376,24 +376,26 @@ def single_mim(x0, y0, size, top_net, bottom_net):
     return x0 + size + 4.0
 
 
-# A row of units on one bottom plate, top plates strapped on met4. It needs no dummies:
-# only its time constant matters, not a ratio. Both terminals leave downwards on met3,
-# at the given columns, which must be clear of every other stub.
-def mim_row(x0, y0, count, size, top_net, bottom_net, top_x, bottom_x):
+# A row of units on one bottom plate, top plates strapped on met4, ending at x_end. It needs
+# no dummies: only its time constant matters, not a ratio. Both terminals leave downwards
+# on met3, in the outermost columns under the row that are clear of every other stub.
+def mim_row(x_end, y0, count, size, top_net, bottom_net):
     gap = 2.0
-    x2 = x0 + count * (size + gap) - gap + 2.0
-    box("met3", x0, y0, x2, y0 + size + 2.0)
+    x0 = x_end - count * (size + gap)
+    taken = [s[1] for s in stubs if s[3] == "b"]
+    clear = [c / 2 for c in range(int(2 * x0) + 4, int(2 * x_end) - 4)
+             if all(abs(c / 2 - t) >= 1.2 for t in taken)]
+    top_x, bottom_x = clear[0], clear[-1]
+    box("met3", x0, y0, x_end, y0 + size + 2.0)
     centres = [mim_unit(x0 + 1.0 + i * (size + gap), y0 + 1.0, size) for i in range(count)]
     yc = centres[0][1]
-    box("met4", centres[0][0], yc - 0.25, centres[-1][0], yc + 0.25)
+    box("met4", min(top_x, centres[0][0]) - 0.25, yc - 0.25, max(top_x, centres[-1][0]) + 0.25, yc + 0.25)
     # the top plate drops on met4 from the strap to a landing just below the bottom plate
     land = y0 - 2.0
-    box("met4", min(top_x, centres[0][0]) - 0.25, yc - 0.25, max(top_x, centres[0][0]) + 0.25, yc + 0.25)
     box("met4", top_x - 0.25, land, top_x + 0.25, yc + 0.25)
     via_stack(top_x - 0.5, land, top_x + 0.5, land + 1.0, "met3", "met4")
     stub(top_net, top_x, land + 0.5, "b")
     stub(bottom_net, bottom_x, y0 + 0.5, "b")
-    return x2
 
 
 # Magic reports the length of the poly-resistor marker, so l is drawn on that layer.
@@ -560,14 +562,8 @@ x += 4.0
 # restoring path, one slot per finger
 right_end = small_devices(x, row_b, SMALL_DEVICES[leading:tail])
 
-# damping capacitor above the right end of row B, its two drops in columns clear of row B's stubs
-count, size, top_net, bottom_net = DAMPING_CAP
-cap_width = count * (size + 2.0)
-cap_x = right_end - cap_width
-taken = [s[1] for s in stubs if s[3] == "b"]
-clear = [c / 2 for c in range(int(2 * cap_x) + 4, int(2 * right_end) - 4)
-         if all(abs(c / 2 - t) >= 1.2 for t in taken)]
-mim_row(cap_x, mf_ring[3] + 4.0, count, size, top_net, bottom_net, clear[0], clear[-1])
+# damping capacitor above the right end of row B
+mim_row(right_end, mf_ring[3] + 4.0, *DAMPING_CAP)
 
 # channel tracks with the stubs that land on them
 for net in TRACKS:
