@@ -3,7 +3,7 @@ CONFIG := signoff/fagre.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: setup channel sim test signoff lock crossings mf-charge layout layout-png
+.PHONY: setup channel sim test signoff lock crossings mf-charge layout layout-png model-records mismatch-records plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,3 +34,16 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/csa.gds doc/csa_layout.png
+
+model-records: setup layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/records
+	$(PYTHON) -m fagre.records spectrum build/records/spec/model/tt/channel.json doc/records/model_spectrum.csv
+	$(PYTHON) -m fagre.records linearity build/records/spec/model/tt/channel.json doc/records/model_linearity.csv
+
+mismatch-records: setup layout
+	signoff sim $(CONFIG) step power sink noise --corner tt --samples 100 --out build/mismatch
+	cp build/mismatch/spec/values.csv doc/records/mismatch_100.csv
+
+plots: setup layout
+	signoff sim $(CONFIG) tail reset noise model --corner tt --samples 0 --out build/plots
+	$(PYTHON) -m fagre.plots build/plots tt doc

@@ -1,0 +1,207 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from fagre import model, model_bench
+from fagre.measure import MEV_CHARGE, MeasurementError
+
+PERIOD = model.SAMPLE_PERIOD
+
+
+def flat_spectrum(density):
+    return model.Spectrum(np.array([1.0, 1e9]), np.array([density, density]))
+
+
+def channel(**changes):
+    time = np.arange(0, 300e-6, 10e-9)
+    fields = dict(
+        baseline=2.3, gain=1e12, bandwidth=50e6, slew_rate=70e6, floor=0.05,
+        output_noise=flat_spectrum(1e-30), pulse_time=time, pulse_shape=np.exp(-time / 20e-6),
+        trigger_level=2.3 - 1.28, trigger_delay=7e-9, release_level=2.3 - 0.036, release_delay=12e-9,
+        sink_current=1.2e-6, sink_noise=flat_spectrum(1e-40))
+    fields.update(changes)
+    return model.Channel(**fields)
+
+
+# moving-window deconvolution
+
+def exponential_record(steps, tau, count):
+    time = np.arange(count) * PERIOD
+    record = np.zeros(count)
+    for start, height in steps:
+        record += np.where(time >= start, height * np.exp(-(time - start) / tau), 0.0)
+    return record
+
+
+def test_return_fit_finds_one_exponential():
+    time = np.arange(0, 300e-6, 10e-9)
+    fit = model.fit_return(time, np.exp(-time / 20e-6))
+    assert len(fit.pole) == 1
+    assert fit.pole[0].real == pytest.approx(-1 / 20e-6, rel=1e-6)
+    assert fit.error < 1e-9
+
+
+def test_moving_window_recovers_piled_up_heights():
+    tau = 20e-6
+    time = np.arange(0, 300e-6, 10e-9)
+    fit = model.fit_return(time, np.exp(-time / tau))
+    steps = [(10e-6, 0.2), (14e-6, 0.05)]
+    record = exponential_record(steps, tau, 3000)
+    trapezoid = model.moving_window(record, fit, model.MWD_WINDOW, model.MWD_AVERAGE)
+    for start, height in steps:
+        reading = int(round(start / PERIOD)) + (model.MWD_WINDOW + model.MWD_AVERAGE) // 2
+        assert trapezoid[reading] == pytest.approx(height, rel=1e-6)
+
+
+def test_linear_amplitudes_read_each_pulse():
+    tau = 20e-6
+    time = np.arange(0, 300e-6, 10e-9)
+    fit = model.fit_return(time, np.exp(-time / tau))
+    record = 2.0 - exponential_record([(10e-6, 0.3), (30e-6, 0.1)], tau, 5000)
+    heights = model.linear_amplitudes(record, 2.0, [10e-6, 30e-6], fit)
+    assert heights == pytest.approx([0.3, 0.1], rel=1e-6)
+
+
+def test_return_that_grows_is_refused():
+    time = np.arange(0, 300e-6, 10e-9)
+    with pytest.raises(MeasurementError):
+        model.fit_return(time, np.exp(time / 100e-6))
+
+
+# ramp fit
+
+def triangle(depth, slope, start, floor_depth=2.0, release=0.04, count=1500):
+    """Out of an ideal over-range event: baseline, a fall crossing the trigger at start, floor, ramp."""
+    baseline = 2.3
+    time = np.arange(count) * PERIOD
+    fall = 100e6 * (time - (start - 1.28 / 100e6))
+    ramp = depth - slope * (time - start)
+    below = np.clip(np.minimum(np.minimum(np.maximum(fall, 0.0), ramp), floor_depth), release, None)
+    below[time < start - 1.28 / 100e6] = 0.0
+    return baseline - below, baseline
+
+
+def test_triangle_depth_of_a_known_tip():
+    samples, _ = triangle(depth=4.0, slope=1.2e6, start=2.0034e-6)
+    depth = model.triangle_depth(samples, 1.28, 1.2e6, upper=0.9, lower=0.1)
+    assert depth == pytest.approx(4.0, abs=1e-9)
+
+
+def test_triangle_depth_follows_the_tip_and_the_slope_sign():
+    samples, _ = triangle(depth=2.0, slope=1.2e6, start=2.0071e-6)
+    assert model.triangle_depth(samples, 1.28, 1.2e6, 0.9, 0.1) == pytest.approx(2.0, abs=1e-9)
+    assert model.triangle_depth(samples, 1.28, -1.2e6, 0.9, 0.1) < 0.5
+
+
+def test_ramp_slope_of_a_known_ramp():
+    samples, baseline = triangle(depth=3.0, slope=1.2e6, start=2.0e-6)
+    assert model.ramp_slope(samples, baseline, 0.9, 0.1) == pytest.approx(1.2e6, rel=1e-9)
+
+
+def test_triangle_without_a_trigger_crossing_fails():
+    with pytest.raises(MeasurementError):
+        model.triangle_depth(np.full(1000, 2.3), 1.28, 1.2e6, 0.9, 0.1)
+
+
+# lines and noise
+
+def test_fwhm_of_a_known_gaussian():
+    values = np.random.default_rng(3).normal(100.0, 2.0, 20000)
+    assert model.fwhm(values) == pytest.approx(2 * math.sqrt(2 * math.log(2)) * 2.0, rel=0.02)
+
+
+def test_fwhm_refuses_a_garbled_line():
+    with pytest.raises(MeasurementError):
+        model.fwhm([1.0, float("nan"), 2.0])
+
+
+def test_worst_line_in_either_order():
+    assert model.worst({50: 0.03, 250: 0.01}) == (50, 0.03)
+    assert model.worst({250: 0.01, 50: 0.03}) == (50, 0.03)
+
+
+def test_noise_stream_follows_its_density():
+    density = 4e-18
+    stream = model.noise_stream(flat_spectrum(density), PERIOD, 1 << 16, np.random.default_rng(5))
+    assert np.var(stream) == pytest.approx(density / (2 * PERIOD), rel=0.05)
+
+
+def test_digitize_steps_by_one_code():
+    step = (model.ADC_RANGE[1] - model.ADC_RANGE[0]) / 2**model.ADC_BITS
+    codes = model.digitize(np.array([1.0, 1.0 + step, -1.0, 5.0]))
+    assert codes[1] - codes[0] == pytest.approx(step)
+    assert codes[2] == pytest.approx(step / 2) and codes[3] == pytest.approx(model.ADC_RANGE[1] - step / 2)
+
+
+def test_reset_duration_of_an_ideal_channel():
+    ideal = channel()
+    charge = 100 * MEV_CHARGE
+    expected = (charge - 0.036 / ideal.gain) / (ideal.sink_current - model.LEAKAGE) + ideal.release_delay
+    assert model.reset_duration(ideal, 100) == pytest.approx(expected, rel=1e-9)
+    assert model.reset_duration(channel(sink_current=2.4e-6), 100) < 0.6 * expected
+
+
+def test_quiet_line_is_narrow_and_scaled():
+    widths, scale, slope = model.line_widths(channel(), np.random.default_rng(1), energies=(50, 150), count=20)
+    assert scale == pytest.approx(MEV_CHARGE * 1e12, rel=0.01)
+    assert slope == pytest.approx((1.2e-6 - model.LEAKAGE) * 1e12, rel=1e-3)
+    assert max(widths.values()) < 0.01
+
+
+def test_sink_noise_widens_the_line():
+    noisy = channel(sink_noise=flat_spectrum(1e-24))
+    widths, _, _ = model.line_widths(noisy, np.random.default_rng(1), energies=(50, 150), count=60)
+    charge_noise = math.sqrt(1e-24 / 2 / (50 * MEV_CHARGE / 1.2e-6))
+    expected = 100 * model.FWHM_PER_SIGMA * charge_noise / 1.2e-6
+    assert widths[50] == pytest.approx(expected, rel=0.35)
+
+
+# reading the block simulations
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+def test_loop_parameters_of_an_ideal_loop(tmp_path):
+    frequency = np.logspace(3, 9, 121)
+    transimpedance = 1 / (2j * math.pi * frequency * 1e-12) / (1 + 1j * frequency / 50e6)
+    rows = "\n".join(f"{f:.8e} {z.real:.8e} {z.imag:.8e}" for f, z in zip(frequency, transimpedance))
+    write(tmp_path, "transimpedance.txt", "frequency vr(out) vi(out)\n" + rows + "\n")
+    write(tmp_path, "output_noise.txt", "frequency onoise_spectrum\n1 1e-6\n10 1e-7\n")
+    write(tmp_path, "operating_point.txt", "baseline_v = 2.3\nvbl_v = 2.31\ninput_v = 2.4\n")
+    point, gain, bandwidth, noise = model_bench.loop_parameters(str(tmp_path))
+    assert gain == pytest.approx(1e12, rel=0.01)
+    assert bandwidth == pytest.approx(50e6, rel=0.02)
+    assert noise.at(1.0) == pytest.approx(1e-12)
+    assert point["vbl_v"] == 2.31
+
+
+def test_missing_table_fails(tmp_path):
+    write(tmp_path, "operating_point.txt", "baseline_v = 2.3\nvbl_v = 2.31\ninput_v = 2.4\n")
+    with pytest.raises(MeasurementError):
+        model_bench.loop_parameters(str(tmp_path))
+
+
+def test_garbled_values_fail(tmp_path):
+    write(tmp_path, "sink_current.txt", "sink_current_a = nan\n")
+    with pytest.raises(MeasurementError):
+        model_bench.sink_parameters(str(tmp_path))
+    write(tmp_path, "sink_noise.txt", "frequency onoise_spectrum\n10 1e-12\n1 1e-12\n")
+    with pytest.raises(MeasurementError):
+        model_bench.read_spectrum(os.path.join(tmp_path, "sink_noise.txt"), "onoise_spectrum")
+
+
+def test_event_duration_of_a_known_reset(tmp_path):
+    time = np.arange(0, 6.5e-6, 2e-9)
+    reset = np.where((time > 1.03e-6) & (time < 4.73e-6), 3.3, 0.0)
+    out = np.where(reset > 0, 0.1, 2.3)
+    current = np.where(reset > 0, 1.2e-6, 0.0)
+    rows = "\n".join(f"{t:.9e} {o} {r} {c}" for t, o, r, c in zip(time, out, reset, current))
+    header = "time v(out) v(reset) @m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]\n"
+    write(tmp_path, "event.txt", header + rows + "\n")
+    duration, floor, drained = model_bench.event_duration(str(tmp_path), 3.3)
+    assert duration == pytest.approx(3.7e-6, abs=4e-9)
+    assert floor == 0.1 and drained == pytest.approx(1.2e-6)
