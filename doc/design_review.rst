@@ -80,8 +80,14 @@ First review
    * - 10
      - Budget arithmetic and the model's edge timing.
      - minor
-     - Open until the model is built; the model must interpolate edge crossings.
-     - model bench (not built)
+     - The model takes the trigger crossing by linear interpolation between
+       the two samples around the trigger level, and the ramp's points are
+       carried back to it along the ramp. Out slews at 66 to 78 V/us through
+       the trigger, so the crossing lies on a straight edge; next to the
+       trigger (30 to 34 MeV), where the edge flattens, the model reads up to
+       0.29% low and the line widens to 0.24%.
+     - model ``fwhm_pct`` (0.0165 to 0.0187% from 50 to 250 MeV);
+       doc/records/model_spectrum.csv
 
 Second review
 -------------
@@ -107,9 +113,12 @@ Second review
    * - 2
      - The FWHM row leaves out the noise of the reset current.
      - risks fwhm
-     - Not built yet. The model must add the sink's current noise, flicker
-       included, to every event.
-     - model bench (pending)
+     - The model takes the .noise spectrum of the sink's output current while
+       it drains, flicker included, and runs one stream of it through each
+       line of 500 events at 1 kHz, so every event drains with its own current
+       and slow drifts carry between events. The reset lines are 0.0084 to
+       0.0187% wide, against 0.1%.
+     - model ``fwhm_pct`` and ``fwhm_50_pct`` to ``fwhm_250_pct``
    * - 3
      - A 1.21 V trigger fails inl at fast_hot and reset_linearity at slow_cold.
      - blocks inl
@@ -156,8 +165,10 @@ Review of the first channel
        (design note 25). A damping branch in the restoring path (finding 19,
        design note 29) holds the undershoot at 1.6 to 2.7% over the corners
        and samples (extracted), and 25 MeV returns within 1% of full scale in
-       72 to 90 us.
-     - tail ``undershoot_pct`` (return_stability) and ``return_us``
+       72 to 90 us. The model deconvolves the measured 5 MeV return, fitted
+       by six decaying modes, instead of an exponential (design note 32).
+     - tail ``undershoot_pct`` (return_stability) and ``return_us``; model
+       tests of the deconvolution
    * - 13
      - Charge enters or leaves the input during a reset by paths other than the
        steering switch: the PMOS that tied the opening switch's gate to the

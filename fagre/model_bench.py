@@ -18,10 +18,9 @@ from fagre import measure, model
 from fagre.measure import MEV_CHARGE, MeasurementError
 from fagre.waveform import read_table
 
-DECKS = ("loop", "sink", "tail", "detector", "event")
 PULSE_ENERGY = 5
 PULSE_AT = 1e-6
-EDGE_ENERGY = 25
+EDGE_AT = 0.1e-6
 GAIN_FREQUENCY = 1e6
 NYQUIST = 0.5 / model.SAMPLE_PERIOD
 AGREEMENT_ENERGY = 100
@@ -104,7 +103,7 @@ def pulse_parameters(folder, gain):
         raise MeasurementError("the 5 MeV pulse is less than half its ideal height")
 
     edge = read_table(os.path.join(folder, "edge.txt"), ("time", "v(out)"))
-    grid = np.arange(PULSE_AT, PULSE_AT + 100e-9, 1e-9)
+    grid = np.arange(EDGE_AT, EDGE_AT + 100e-9, 1e-9)
     fall = -np.diff(np.interp(grid, edge["time"], edge["v(out)"])) / 1e-9
     if fall.max() <= 0:
         raise MeasurementError("the 25 MeV pulse does not fall")

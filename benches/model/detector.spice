@@ -25,12 +25,12 @@ creset reset 0 30f
 creset_b reset_b 0 30f
 
 * the detector's out driven through 100 Ohm: a fall from the baseline at fall_rate to
-* fall_low, then, with climb_on set, a climb from climb_below under the baseline to
-* 50 mV above it at climb_rate
-.param fall_low=0.2 fall_rate=0.1e6 climb_on=0 climb_below=0.15 climb_rate=0.01e6
-.param fallen={2u+(baseline-fall_low)/fall_rate}
-vfall drive climb pwl(0 {baseline} 2u {baseline} {fallen} {fall_low} 40u {fall_low})
-vclimb climb 0 pwl(0 0 {fallen+1u} 0 {fallen+2u} {climb_on*(baseline-climb_below-fall_low)} {fallen+2u+(climb_below+0.05)/climb_rate} {climb_on*(baseline+0.05-fall_low)})
+* fall_low after hold, then, with climb_on set, a climb from climb_below under the
+* baseline to 50 mV above it at climb_rate
+.param hold=0.2u fall_low=0.2 fall_rate=0.1e6 climb_on=0 climb_below=0.15 climb_rate=0.02e6
+.param fallen={hold+(baseline-fall_low)/fall_rate}
+vfall drive climb pwl(0 {baseline} {hold} {baseline} {fallen} {fall_low} 40u {fall_low})
+vclimb climb 0 pwl(0 0 {fallen+0.3u} 0 {fallen+0.6u} {climb_on*(baseline-climb_below-fall_low)} {fallen+0.6u+(climb_below+0.05)/climb_rate} {climb_on*(baseline+0.05-fall_low)})
 rdrive drive probe 100
 cprobe probe 0 40f
 
@@ -42,29 +42,29 @@ option numdgt=8
 
 * trigger level on a slow fall
 reset
-tran 5n 25u 0 10n
+tran 5n 22u 0 10n
 wrdata trigger_level.txt v(probe) v(reset) v(xdut.vbl)
 
 * trigger delay at the channel's slew rate
 alterparam fall_rate=$&fall_fast
 reset
-tran 0.2n 2.2u 0 0.2n
+tran 0.2n 0.5u 0 0.2n
 wrdata trigger_delay.txt v(probe) v(reset)
 
 * release level on a slow climb
 alterparam fall_rate=10e6
 alterparam climb_on=1
 alterparam climb_below=0.15
-alterparam climb_rate=0.01e6
+alterparam climb_rate=0.02e6
 reset
-tran 10n 30u 0 10n
+tran 10n 12u 0 10n
 wrdata release_level.txt v(probe) v(reset) v(xdut.vbl)
 
 * release delay at the sink's ramp
 alterparam climb_below=1.0
 alterparam climb_rate=$&climb_fast
 reset
-tran 0.5n 5.5u 0 0.5n
+tran 0.5n 2.5u 0 0.5n
 wrdata release_delay.txt v(probe) v(reset)
 .endc
 .end

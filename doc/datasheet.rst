@@ -1,0 +1,540 @@
+FAGRE charge-sensitive preamplifier channel
+===========================================
+
+FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon
+pad detectors, for a multichannel readout ASIC on SKY130 5 V devices at 3.3 V.
+Positive detector charge is integrated on a 1 pF MIM feedback capacitor, so out
+falls by 1.1 V for 25 MeV (44.26 fC per MeV). A larger charge saturates the
+amplifier. The saturation detector then switches a 1.2 uA sink onto the input
+and opens the continuous reset, so the excess charge is drained at a constant
+rate, out climbs back as a straight ramp, and the detector releases the sink
+just below the baseline. The reset lasts about 37 ns per MeV, which extends the
+range tenfold to 250 MeV. The energy of such an event is recovered from the
+digitized ramp, by extrapolating it back to the trigger crossing (the tip of
+the triangle an unsaturated amplifier would have drawn).
+
+The channel contains five blocks. The core amplifier with its feedback network
+(cell csa) is drawn and is simulated extracted in every testbench; the bias
+chain, follower, saturation detector and reset sink are simulated as
+schematics with estimated wire loads. The channel has no logic, so it has no
+logic testbench and no OpenROAD flow.
+
+Block diagram
+-------------
+
+::
+
+                 +--------------------- Cf 1 pF (4 MIM units) -------------------+
+                 +-- opening switch -- Mf (weak-inversion native) ---------------+
+                 |   (native, gate on   gate: Cboot to amp_out, restored from    |
+                 |    rep_gate or vss)  a replica, cut during a reset            |
+     in o--------+--[ folded cascode, PMOS input ]-- amp_out --[ native follower ]-+--o out
+                 |                                         [ saturation detector ]---o reset
+                 +--<-- steering switch (NMOS, reset) <------------+
+                              |
+                         [ sink NMOS ]--- res_high_po 500 kOhm at vref (0.6 V), two-stage op-amp
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - File
+   * - csa
+     - folded cascode with a 1000/0.5 um PMOS input device at 200 uA; Cf as
+       four 11 um MIM units; Mf, a weak-inversion native device whose gate is
+       bootstrapped from amp_out through eight MIM units and restored from a
+       replica; a damping branch in the restoring path; the opening switches;
+       the baseline replica vbl
+     - spice/csa.spice, layout/csa.py
+   * - bias
+     - the core's bias lines from ibias, filtered at 4 kHz
+     - spice/bias.spice
+   * - follower
+     - native source follower at 300 uA driving the 2 pF ADC input
+     - spice/follower.spice
+   * - saturation_detector
+     - trigger comparator 1.28 V below vbl on a resistor string, release
+       comparator 36 mV below vbl, set/reset latch
+     - spice/saturation_detector.spice
+   * - reset_sink
+     - two-stage Miller op-amp holding vref across a 500 kOhm res_high_po,
+       sink NMOS, NMOS steering switch and native dump switch
+     - spice/reset_sink.spice
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - in
+     - analog inout
+     - detector pad, positive charge
+   * - out
+     - analog output
+     - follower output, loaded by the 2 pF ADC input; falls with charge
+   * - reset
+     - digital output
+     - high while the sink drains the input
+   * - ibias
+     - current input
+     - 10 uA sunk from the bench; every bias current is derived from it
+   * - vref
+     - voltage input
+     - 0.6 V reset reference; sets the sink current over the 500 kOhm resistor
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Simulated at
+   * - supply
+     - 3.0 to 3.6 V
+     - 3.0 V (slow_cold), 3.3 V (tt), 3.6 V (fast_hot)
+   * - temperature
+     - -10 to 70 C
+     - -10, 27 and 70 C
+   * - detector capacitance
+     - 2 to 10 pF
+     - 4 pF; 2 and 10 pF for the overshoot row; 2 pF once for the input's peak
+   * - detector leakage
+     - 0 to 10 nA
+     - 3 nA
+   * - charge pulse
+     - 5 ns wide, 1 ns edges
+     - as stated
+   * - out load
+     - 2 pF
+     - 2 pF
+
+The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, resistors and
+capacitors high) and fast_hot (ff, 3.6 V, 70 C, resistors and capacitors low).
+Mismatch is simulated on 10 fixed-seed samples at tt.
+
+Energy reconstruction
+---------------------
+
+The digitizer is taken as 14 bits at 100 MHz over 0 to 3 V. A linear pulse
+(up to about 29 MeV at tt) is read by moving-window deconvolution of the
+measured return: the return of a 5 MeV pulse on the extracted core, fitted by
+six decaying modes from its peak, is inverted sample by sample, and the
+deconvolved steps are read after a 1.5 us window averaged over 1 us. The
+return is not an exponential (it undershoots by about 2% and recovers over
+some 200 us, as the pulse plot shows), so an exponential deconvolution would
+shift linear energies with the rate.
+
+An over-range event is read from its ramp. The trigger crossing is found by
+linear interpolation between the two samples around the known trigger level,
+and the ramp samples between 0.9 times the 25 MeV swing and twice the release
+depth below the baseline are carried back along the ramp's slope to that
+crossing and averaged (the method of the TRACE front end, "Performance of The
+New Integrated Front-End Electronics of the TRACE Array", section 2.7). The
+slope is calibrated per channel from many events, and the tip depth is turned
+into energy by a straight line through calibration lines. Near the trigger
+(30 to 34 MeV) the crossing lies where the front edge flattens, so the
+extrapolation there reads up to 0.29% low in the model and its line is wider;
+from 50 MeV on, the reconstruction is linear to 0.0012% in the model.
+
+The absolute reset current is calibrated per channel from the reset-line fit,
+because the sink current is untrimmed (1.11 uA at slow_cold, 1.20 uA at tt and
+1.32 uA at fast_hot).
+
+Results
+-------
+
+Each figure names its source: ext (the csa cell extracted from its layout, the
+other blocks as schematics), model (the Python model with its parameters from
+block simulations at the same corner and sample) or sch (all schematic). The
+transistor rows come from the ``signoff run`` of signoff/fagre.toml that CI
+makes on this revision; the model rows and figures come from ``signoff sim
+signoff/fagre.toml model --corner tt,slow_cold,fast_hot --samples 10``, which
+runs the same decks with the same seeds. The samples column gives the range
+over the 10 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Samples
+     - Source
+     - Status
+   * - ENC, 4 pF, 1 us CR-RC
+     - 300 e-
+     - 274.6 e-
+     - 276.3 e-
+     - 277.9 e-
+     - 270.7 to 284.2 e-
+     - ext
+     - met
+   * - ENC stretch
+     - 250 e-
+     - 274.6 e-
+     - 276.3 e-
+     - 277.9 e-
+     -
+     - ext
+     - missed (stretch)
+   * - rise time, 5 MeV, 4 pF
+     - 20 ns
+     - 8.64 ns
+     - 8.26 ns
+     - 9.35 ns
+     - 8.37 to 8.80 ns
+     - ext
+     - met
+   * - overshoot, 2 to 10 pF
+     - 10%
+     - 2.38%
+     - 2.51%
+     - 1.98%
+     - 0.28 to 2.81%
+     - ext
+     - met
+   * - INL, 0.5 to 25 MeV
+     - 0.3% of full scale
+     - 0.028%
+     - 0.015%
+     - 0.146%
+     - 0.026 to 0.031%
+     - ext
+     - met
+   * - reset line residual, 30 to 250 MeV
+     - 0.3% of energy
+     - 0.037%
+     - no 30 MeV reset
+     - 0.082%
+     - 0.011 to 0.101%
+     - ext
+     - unmet at slow_cold
+   * - FWHM of the reset lines, 50 to 250 MeV (worst)
+     - 0.1% of energy
+     - 0.0170%
+     - 0.0165%
+     - 0.0183%
+     - 0.0166 to 0.0187%
+     - model
+     - met
+   * - power at 3.3 V
+     - 6 mW
+     - 2.23 mW
+     -
+     -
+     - 2.18 to 2.30 mW
+     - ext
+     - met
+   * - reset duration per MeV
+     - 35.1 to 38.7 ns/MeV at tt
+     - 37.09 ns/MeV
+     -
+     -
+     - 37.04 to 37.27 ns/MeV
+     - ext
+     - met
+   * - channel errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - ext
+     - met
+   * - sink loop overshoot
+     - 10%
+     - 0.003%
+     - 0.002%
+     - 0.004%
+     - under 0.003%
+     - sch
+     - met
+   * - detector loop overshoot
+     - 10%
+     - 3.75%
+     - 3.23%
+     - 5.07%
+     - 3.70 to 3.86%
+     - sch
+     - met
+   * - return undershoot, 5 and 25 MeV
+     - 10%
+     - 2.15%
+     - 1.58%
+     - 2.66%
+     - 1.57 to 2.75%
+     - ext
+     - met
+   * - start-up settling
+     - 500 us
+     - 260 us
+     - 125 us
+     - 279 us
+     - 102 to 291 us
+     - ext
+     - met
+   * - model against transistors, 100 MeV reset duration
+     - 1.5%
+     - 0.088%
+     - 0.001%
+     - 0.161%
+     - 0.037 to 0.092%
+     - model, ext
+     - met
+   * - recovery after 250 MeV (stretch)
+     - 16 us
+     - 8.4 us
+     - not measured
+     - 7.6 us
+     -
+     - ext
+     - met where measured
+
+The reset line is unmet at slow_cold. There the 1.28 V trigger lies at
+33.3 MeV of charge (Cf reads 1.156 pF in the model's loop simulation), so the
+30 MeV event starts no reset; three attempts at the trigger are recorded in
+design note 23, and a threshold in charge is the next. The ENC stretch row is
+missed because Mf, which carries the 3 nA leakage in weak inversion, adds
+243 e- on its own. The recovery stretch row has no figure at slow_cold,
+because the reset bench there stops at the missing 30 MeV reset.
+
+Noise
+-----
+
+ENC is judged as .noise gives it at out, shaped by an ideal 1 us CR-RC. The
+testbench's leakage source is noiseless, so the detector's own shot noise
+is not part of ENC. It is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ext, tt)
+     - Value
+   * - ENC of the channel
+     - 274.6 e-
+   * - detector shot noise, 3 nA, 1 us CR-RC
+     - 186.0 e-
+   * - total with the detector
+     - 331.7 e-
+   * - Mf's share
+     - 242.4 e-
+
+The model draws its output noise from the .noise spectrum at out (1 Hz to
+100 MHz, 0.13 mV rms up to 50 MHz at tt) and each event's reset current from
+the .noise spectrum of the sink's output current while it drains (0.25 pA per
+root hertz at 1 kHz and 0.21 at 1 MHz, tt). One stream of the sink's noise
+runs through a whole line of 500 events at 1 kHz, so slow drifts carry from
+event to event.
+
+.. image:: noise.png
+
+Model
+-----
+
+The model (fagre/model.py) is run by the model testbench (fagre/model_bench.py
+with the decks in benches/model), which simulates the channel's blocks at the
+same corner and sample and prints the model's figures. Every deck instantiates
+the channel's five blocks in the channel's own order, so a mismatch sample
+draws the same devices in each.
+
+.. list-table:: Parameters from the block simulations (ext)
+   :header-rows: 1
+
+   * - Parameter
+     - Simulation
+     - tt
+     - slow_cold
+     - fast_hot
+   * - charge gain at 1 MHz, as a capacitance
+     - AC of the closed loop
+     - 1.028 pF
+     - 1.156 pF
+     - 0.994 pF
+   * - closed-loop bandwidth
+     - AC of the closed loop
+     - 49.7 MHz
+     - 53.3 MHz
+     - 44.5 MHz
+   * - slew rate of out
+     - 25 MeV transient
+     - 72.5 V/us
+     - 65.9 V/us
+     - 78.1 V/us
+   * - sink current while draining
+     - operating point of the sink
+     - 1.1965 uA
+     - 1.1058 uA
+     - 1.3236 uA
+   * - trigger, below the baseline
+     - detector driven by a slow fall
+     - 1.281 V
+     - 1.276 V
+     - 1.285 V
+   * - release, below the baseline
+     - detector driven by a slow climb
+     - 35.3 mV
+     - 30.5 mV
+     - 40.8 mV
+   * - release delay at the sink's ramp
+     - detector driven by the ramp
+     - 14.0 ns
+     - 14.4 ns
+     - 14.8 ns
+   * - 100 MeV reset, model and transistors
+     - whole channel
+     - 3.692, 3.695 us
+     - 3.996, 3.996 us
+     - 3.336, 3.341 us
+
+.. list-table:: FWHM of the reset lines (model, 500 events each)
+   :header-rows: 1
+
+   * - Energy
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 50 MeV
+     - 0.0170%
+     - 0.0165%
+     - 0.0183%
+   * - 100 MeV
+     - 0.0130%
+     - 0.0121%
+     - 0.0140%
+   * - 150 MeV
+     - 0.0114%
+     - 0.0108%
+     - 0.0121%
+   * - 200 MeV
+     - 0.0103%
+     - 0.0098%
+     - 0.0110%
+   * - 250 MeV
+     - 0.0088%
+     - 0.0084%
+     - 0.0093%
+
+.. image:: model_lines.png
+
+The model's own limits: the front edge is a one-pole loop at the simulated
+bandwidth, limited by the simulated slew rate; the ramp's Cf is taken from the
+small-signal charge gain, which reads 1.2% above the 1.016 pF that the reset
+bench finds from the ramp at tt; output noise during a reset is taken from the
+idle spectrum; noise above 50 MHz is not aliased into the samples; and the
+trigger's walk with overdrive is not modelled (the trigger delay is taken at
+the slew rate).
+
+Records
+-------
+
+The records below are too long for CI and are made by make targets; their
+results are committed under doc/records with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Target
+     - Result
+   * - the model's spectrum from 0.5 to 250 MeV, 200 events a line
+     - ``make model-records`` (tt, ext)
+     - doc/records/model_spectrum.csv: 1.7 to 2.1 keV FWHM for linear lines
+       (0.041% at 5 MeV), 7.8 to 24.7 keV for the reset lines from 50 to
+       250 MeV (0.0099 to 0.0162%), 70.8 keV (0.24%) at 30 MeV next to the
+       trigger
+   * - full linearity at 1 MeV steps through the model
+     - ``make model-records`` (tt, ext, no noise)
+     - doc/records/model_linearity.csv: linear range within 0.002% of
+       energy; reset range within 0.0012% from 50 MeV, up to 0.29% low from
+       30 to 34 MeV
+   * - 100 mismatch samples of the short testbenches
+     - ``make mismatch-records`` (tt, ext)
+     - doc/records/mismatch_100.csv: ENC 266.4 to 286.0 e- (limit 300 e-;
+       sample 68 lies 1 e- over the 285 e- design budget), rise 8.37 to
+       9.03 ns at 4 pF, overshoot at most 2.81% (2 pF), power 2.16 to
+       2.30 mW, sink loop overshoot at most 0.003%
+
+Plots
+-----
+
+The plots are made by ``make plots`` (fagre/plots.py) from one ``signoff sim``
+of the tail, reset, noise and model testbenches at tt with the core extracted.
+
+A linear pulse and its return (tail testbench, 5 and 25 MeV):
+
+.. image:: pulse.png
+
+A 250 MeV reset on transistors with its 100 MHz samples and the ramp fit back
+to the tip (reset testbench, reconstruction of the model):
+
+.. image:: reset_fit.png
+
+The reset line at tt with its residuals (reset testbench):
+
+.. image:: reset_line.png
+
+Layout and area
+---------------
+
+The csa cell is drawn by layout/csa.py: the input device as interleaved
+fingers with dummies, the fold sink and load as common-centroid groups, Cf and
+Cboot as arrays of identical MIM units with dummy rings, Mf beside its replica
+in the same orientation, and guard rings around the input device and Mf. It
+passes DRC in KLayout and Magic and LVS in netgen (signoff/csa.toml), and the
+planted missing via of the input node is caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - core area (csa.area_um2)
+     - 128,130 um2
+     - extraction, signoff run of signoff/csa.toml
+   * - wiring on the input node
+     - 133.3 fF (limit 150 fF)
+     - ``signoff extract signoff/csa.toml csa``
+   * - estimated channel area
+     - about 0.46 mm2
+     - ``python3 -m fagre.area 128130``
+
+The channel's area is an estimate: the other blocks' device footprints scaled
+by the drawn core's own ratio of area to footprint (4.97). It is likely high
+for the bias cell and the detector, whose area is mostly MIM capacitors, which
+can sit over other devices.
+
+.. image:: csa_layout.png
+
+Verification
+------------
+
+CI runs the measurement and model tests, draws the core, and runs ``signoff
+run`` on signoff/csa.toml and signoff/fagre.toml. Every row is judged at tt,
+slow_cold and fast_hot on the extracted core, and each binding row's twin on
+10 mismatch samples at tt. Three circuit faults are planted as patches to a
+copy: the steering pair driven in the wrong phase and the sink's dump switch
+held on are caught by the channel testbench (function); Mf left connected
+during a reset moves the reset line past 0.3% at tt and fast_hot and the
+model's agreement from 0.088% to 0.53%, but cannot be counted as caught while
+the reset line fails at slow_cold without it (design note 33). The layout
+fault is caught by LVS.
+
+Outside CI, the shortest testbenches were run at the crossings of the corners
+(design notes), the reset testbench once with a 2 pF detector at fast_hot
+(input peak 5.441 V, every reset complete, 250 MeV within 0.03% of 4 pF), and
+the records above. Not simulated: silicon's gate-oxide spread, which the kit's
+models hold fixed over the process corners; leakage other than 3 nA in the
+signoff run.

@@ -14,11 +14,11 @@ FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pa
                      [ sink NMOS ]--- res_high_po 500 kOhm at vref (0.6 V), two-stage op-amp
 ```
 
-The core amplifier with its feedback network (cell csa) is drawn by layout/csa.py and simulated extracted in every testbench. The bias chain, follower, saturation detector and reset sink are simulated as schematics.
+The core amplifier with its feedback network (cell csa) is drawn by layout/csa.py and simulated extracted in every testbench. The bias chain, follower, saturation detector and reset sink are simulated as schematics. A Python model of errors and noise, digitizing at 100 MHz and 14 bits, takes its parameters from block simulations at each corner and sample and gives the FWHM of the reset lines and its agreement with the transistors. doc/datasheet.rst is the reference manual, with ports, operating conditions, every result with its source, the model, the records and the plots.
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in this file (CI wall time 1443 s on 8 cores; an earlier run of the same netlists took 1169 s), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs or from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). Nothing here comes from the model, which is not built yet.
+The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in this file (CI wall time 1443 s on 8 cores; an earlier run of the same netlists took 1169 s), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs or from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted (`signoff sim signoff/fagre.toml model --corner tt,slow_cold,fast_hot --samples 10`, the same decks and seeds as the sign-off run); every other row comes from the transistors.
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -36,7 +36,8 @@ The figures below come from the `signoff run` of signoff/fagre.toml and signoff/
 | return undershoot, 5 and 25 MeV (aim 2%) | 10% | 2.15% | 1.58% | 2.66% | 1.57 to 2.75% | met |
 | start-up settling | 500 us | 260 us | 125 us | 279 us | 102 to 291 us | met |
 | recovery after 250 MeV (stretch) | 16 us | 8.4 us | not measured | 7.6 us | | met where measured |
-| FWHM and model agreement | 0.1%, 1.5% | | | | | not built |
+| FWHM of the reset lines, 50 to 250 MeV (model) | 0.1% | 0.0170% | 0.0165% | 0.0183% | 0.0166 to 0.0187% | met |
+| model against transistors, 100 MeV reset | 1.5% | 0.088% | 0.001% | 0.161% | 0.037 to 0.092% | met |
 
 The reset line residual at tt and fast_hot and the recovery figures are printed by the reset bench of the same run; the row has no value at slow_cold because the 30 MeV event starts no reset there. The return is damped by a branch in the restoring path (design note 29); 25 MeV comes back within 1% of full scale in 80 us (tt), 72 us (slow_cold) and 90 us (fast_hot), 72.5 to 88.0 us over the samples (tail bench `return_us`, aim 100 us).
 
@@ -72,6 +73,9 @@ The one sample over 4 fC (sample 3, 125 MeV, -4.2 fC) reads +2.1 fC with a 0.5 n
 | `make layout-png` | redraws doc/csa_layout.png from the layout |
 | `make crossings` | the shortest benches at the crossings of the corners (runs/crossings.toml) |
 | `make mf-charge` | Mf's charge before the opening, on the schematic (runs/schematic.toml) |
+| `make model-records` | the model's spectrum from 0.5 to 250 MeV and its linearity at 1 MeV steps, at tt (doc/records) |
+| `make mismatch-records` | 100 mismatch samples of the step, power, sink and noise testbenches at tt (doc/records) |
+| `make plots` | the datasheet's plots from one run of the tail, reset, noise and model testbenches at tt (doc) |
 
 `.ci/run` runs the tests and `signoff run` on each configuration in signoff/ and prints the pending list.
 
@@ -91,5 +95,10 @@ The one sample over 4 fC (sample 3, 125 MeV, -4.2 fC) reads +2.1 fC with a 0.5 n
 | runs/ | configurations for records outside CI (crossings, schematic-only figures) |
 | tests/faults/ | planted faults, applied to a copy by signoff |
 | fagre/ | measurements that turn each run's tables into figures |
+| fagre/model.py | the model of errors and noise: waveforms, digitizing, ramp fit, moving-window deconvolution, lines |
+| fagre/model_bench.py, benches/model/ | the model testbench: block simulations at one corner and sample, then the model's figures |
+| fagre/records.py, fagre/plots.py, fagre/area.py | records through the model, datasheet plots, estimated channel area |
+| doc/datasheet.rst | reference manual with every figure and its source |
+| doc/records/ | records made outside CI, each with the target that made it |
 | doc/design_review.rst | review findings, their fixes and the figures that cover them |
 | doc/design_notes.rst | design failures met, with cause and fix |
