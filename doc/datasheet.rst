@@ -155,12 +155,14 @@ Results
 
 Each figure names its source: ext (the csa cell extracted from its layout, the
 other blocks as schematics), model (the Python model with its parameters from
-block simulations at the same corner and sample) or sch (all schematic). The
-transistor rows come from the ``signoff run`` of signoff/fagre.toml that CI
-makes on this revision; the model rows and figures come from ``signoff sim
+block simulations at the same corner and sample) or sch (all schematic). Every
+row comes from the ``signoff run`` of signoff/fagre.toml that ``.ci/run`` made
+on a clean clone of the revision before this text (CI wall time 674 s on
+8 cores), which differs from it only in this file and the README. The model's
+parameters and per-line figures below come from ``signoff sim
 signoff/fagre.toml model --corner tt,slow_cold,fast_hot --samples 10``, which
-runs the same decks with the same seeds. The samples column gives the range
-over the 10 mismatch samples at tt.
+runs the same decks with the same seeds and gave the same row figures. The
+samples column gives the range over the 10 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +322,7 @@ is not part of ENC. It is printed beside it.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (ext, tt)
+   * - Figure (ext, tt, noise testbench of the same run)
      - Value
    * - ENC of the channel
      - 274.6 e-

@@ -18,7 +18,7 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in this file (CI wall time 1443 s on 8 cores; an earlier run of the same netlists took 1169 s), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs or from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted (`signoff sim signoff/fagre.toml model --corner tt,slow_cold,fast_hot --samples 10`, the same decks and seeds as the sign-off run); every other row comes from the transistors.
+The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in README.md and doc/datasheet.rst (CI wall time 674 s on 8 cores, fault reruns included), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs or from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted in the same run; every other row comes from the transistors.
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
