@@ -374,6 +374,16 @@ draws the same devices in each.
      - 72.5 V/us
      - 65.9 V/us
      - 78.1 V/us
+   * - baseline of out
+     - operating point of the channel
+     - 2.346 V
+     - 1.929 V
+     - 2.775 V
+   * - lowest out while saturated
+     - whole channel, 100 MeV
+     - 8 mV
+     - 1 mV
+     - 33 mV
    * - sink current while draining
      - operating point of the sink
      - 1.1965 uA
