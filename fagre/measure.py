@@ -34,6 +34,22 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def logic_level(vdd):
+    return vdd / 2
+
+
+def logic_edges(time, signal, vdd, start=None, stop=None):
+    """Rising and falling crossings of a logic signal at half the supply, from start up to stop."""
+    level = logic_level(vdd)
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    if start is not None:
+        rises, falls = rises[rises >= start], falls[falls >= start]
+    if stop is not None:
+        rises, falls = rises[rises < stop], falls[falls < stop]
+    return rises, falls
+
+
 def crrc(time, value, tau, step=None):
     """CR-RC shaper output on a uniform grid, exact for a piecewise-linear input."""
     time, value = _arrays(time, value)

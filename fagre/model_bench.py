@@ -14,9 +14,9 @@ import sys
 
 import numpy as np
 
-from fagre import measure, model
+from fagre import measure, model, post
 from fagre.measure import MEV_CHARGE, MeasurementError
-from fagre.waveform import read_table
+from fagre.waveform import column, read_table
 
 PULSE_ENERGY = 5
 PULSE_AT = 1e-6
@@ -117,19 +117,9 @@ def sink_parameters(folder):
     return current, read_spectrum(os.path.join(folder, "sink_noise.txt"), "onoise_spectrum")
 
 
-def _column(table, name):
-    names = [key for key in table if key.endswith(f".{name})") or key.endswith(f".{name}")]
-    if len(names) != 1:
-        raise MeasurementError(f"the table lacks {name}")
-    return table[names[0]]
-
-
 def _reset_edges(path, vdd, driven="v(out)"):
     table = read_table(path, ("time", driven, "v(reset)"))
-    level = vdd / 2
-    rises = measure.crossings(table["time"], table["v(reset)"], level, rising=True)
-    falls = measure.crossings(table["time"], table["v(reset)"], level, rising=False)
-    return table, rises, falls
+    return (table, *measure.logic_edges(table["time"], table["v(reset)"], vdd))
 
 
 def detector_parameters(folder, vdd):
@@ -138,7 +128,7 @@ def detector_parameters(folder, vdd):
     if len(rises) == 0:
         raise MeasurementError("the detector never triggered on the slow fall")
     trigger = float(np.interp(rises[0], table["time"], table["v(probe)"]))
-    trigger_offset = float(np.interp(rises[0], table["time"], _column(table, "vbl"))) - trigger
+    trigger_offset = float(np.interp(rises[0], table["time"], column(table, ".vbl)"))) - trigger
 
     table, rises, _ = _reset_edges(os.path.join(folder, "trigger_delay.txt"), vdd, "v(probe)")
     crossing = measure.crossings(table["time"], table["v(probe)"], trigger, rising=False)
@@ -150,7 +140,7 @@ def detector_parameters(folder, vdd):
     if len(falls) == 0:
         raise MeasurementError("the detector never released on the slow climb")
     release = float(np.interp(falls[-1], table["time"], table["v(probe)"]))
-    release_offset = float(np.interp(falls[-1], table["time"], _column(table, "vbl"))) - release
+    release_offset = float(np.interp(falls[-1], table["time"], column(table, ".vbl)"))) - release
 
     table, _, falls = _reset_edges(os.path.join(folder, "release_delay.txt"), vdd, "v(probe)")
     crossing = measure.crossings(table["time"], table["v(probe)"], release, rising=True)
@@ -165,7 +155,7 @@ def event_duration(folder, vdd):
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise MeasurementError(f"expected one complete reset, saw {len(rises)} rises and {len(falls)} falls")
     start, stop = falls[0] - RAMP_WINDOW[0], falls[0] - RAMP_WINDOW[1]
-    current = measure.charge(table["time"], _column(table, "msky130_fd_pr__nfet_g5v0d10v5[id]"), start, stop)
+    current = measure.charge(table["time"], column(table, post.SWITCH_CURRENT), start, stop)
     return falls[0] - rises[0], float(table["v(out)"].min()), current / (stop - start)
 
 

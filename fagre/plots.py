@@ -17,7 +17,7 @@ import numpy as np
 
 from fagre import model, post
 from fagre.measure import MEV_CHARGE, MeasurementError
-from fagre.model_bench import load_channel
+from fagre.model_bench import load_channel, read_values
 from fagre.waveform import read_table
 
 SIZE = (6.4, 3.6)
@@ -31,12 +31,6 @@ def bench_folder(run, bench, corner):
     if not os.path.isdir(folder):
         raise MeasurementError(f"no {bench} run at {corner} in {run}")
     return folder
-
-
-def printed(folder, log="post.log"):
-    pattern = re.compile(r"^(\S+) = (\S+)$")
-    with open(os.path.join(folder, log)) as handle:
-        return {m.group(1): float(m.group(2)) for m in map(pattern.match, handle) if m}
 
 
 def save(figure, path):
@@ -92,7 +86,7 @@ def reset_fit(run, corner, path):
 
 
 def reset_line(run, corner, path):
-    values = printed(bench_folder(run, "reset", corner))
+    values = read_values(os.path.join(bench_folder(run, "reset", corner), "post.log"), ())
     energies = np.array([float(e) for e in post.RESET_ENERGIES])
     durations = np.array([values[f"duration_{e}_us"] for e in post.RESET_ENERGIES])
     slope, offset = np.polyfit(energies, durations, 1)
@@ -110,7 +104,7 @@ def reset_line(run, corner, path):
 
 def noise(run, corner, path):
     channel = load_channel(os.path.join(bench_folder(run, "model", corner), "channel.json"))
-    values = printed(bench_folder(run, "noise", corner))
+    values = read_values(os.path.join(bench_folder(run, "noise", corner), "post.log"), ())
     blocks = {}
     for name, value in values.items():
         match = re.match(r"noise_x([a-z]+)_", name)

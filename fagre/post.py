@@ -14,7 +14,7 @@ import numpy as np
 
 from fagre import measure
 from fagre.measure import MEV_CHARGE, ELECTRON, MeasurementError
-from fagre.waveform import read_table
+from fagre.waveform import column, read_table
 
 SHAPING_TIME = 1e-6
 LEAKAGE = 3e-9
@@ -44,21 +44,6 @@ AMPLITUDE_TOLERANCE = 0.01
 
 def _path(folder, name):
     return os.path.join(folder, name)
-
-
-def _logic_level(vdd):
-    return vdd / 2
-
-
-def _edges(time, reset, vdd, start=None, stop=None):
-    level = _logic_level(vdd)
-    rises = measure.crossings(time, reset, level, rising=True)
-    falls = measure.crossings(time, reset, level, rising=False)
-    if start is not None:
-        rises, falls = rises[rises >= start], falls[falls >= start]
-    if stop is not None:
-        rises, falls = rises[rises < stop], falls[falls < stop]
-    return rises, falls
 
 
 def noise(folder, vdd):
@@ -126,7 +111,7 @@ def linearity(folder, vdd):
         settled = np.interp(CHARGE_START + PULSE_LENGTH + AMPLITUDE_DELAY, time, out)
         energies.append(float(energy))
         amplitudes.append(baseline - settled)
-        if table["v(reset)"].max() > _logic_level(vdd):
+        if table["v(reset)"].max() > measure.logic_level(vdd):
             resets += 1
     figures = {"gain_mv_per_mev": 1e3 * np.polyfit(energies, amplitudes, 1)[0], "linear_resets": resets}
     figures["inl_pct"] = 100.0 if resets else measure.best_fit_inl_pct(energies, amplitudes, FULL_SCALE_MEV)
@@ -135,17 +120,10 @@ def linearity(folder, vdd):
 
 def _reset_event(table, vdd, start):
     time, reset = table["time"], table["v(reset)"]
-    rises, falls = _edges(time, reset, vdd, start)
+    rises, falls = measure.logic_edges(time, reset, vdd, start)
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise MeasurementError(f"expected one complete reset, saw {len(rises)} rising and {len(falls)} falling edges")
     return rises[0], falls[0]
-
-
-def _column(table, suffix):
-    names = [name for name in table if name.endswith(suffix)]
-    if len(names) != 1:
-        raise MeasurementError(f"the table lacks {suffix}")
-    return table[names[0]]
 
 
 def reset(folder, vdd):
@@ -164,7 +142,7 @@ def reset(folder, vdd):
     time, out = table["time"], table["v(out)"]
     rise, fall = edges["250"]
     baseline = np.interp(CHARGE_START - 10e-9, time, out)
-    sink_current = _column(table, SWITCH_CURRENT) - LEAKAGE
+    sink_current = column(table, SWITCH_CURRENT) - LEAKAGE
     feedback = measure.ramp_capacitance(
         time, table["v(in)"] - out, sink_current, fall - RAMP_WINDOW[0], fall - RAMP_WINDOW[1])
     figures["feedback_pf"] = feedback * 1e12
@@ -176,7 +154,7 @@ def reset(folder, vdd):
         before, after = CHARGE_START - 10e-9, fall + SETTLE_AFTER_RELEASE
         stored = feedback * (np.interp(after, time, node - out) - np.interp(before, time, node - out))
         stored += DETECTOR_CAPACITANCE * (np.interp(after, time, node) - np.interp(before, time, node))
-        drained = measure.charge(time, _column(table, SWITCH_CURRENT), before, after)
+        drained = measure.charge(time, column(table, SWITCH_CURRENT), before, after)
         imbalance = float(energy) * MEV_CHARGE + LEAKAGE * (after - before) - drained - stored
         figures[f"charge_balance_{energy}_fc"] = imbalance * 1e15
         balances.append(abs(imbalance) * 1e15)
@@ -205,10 +183,10 @@ def mf_charge(folder, vdd):
     figures = {}
     for energy in MF_CHARGE_ENERGIES:
         table = read_table(_path(folder, f"mf_charge_{energy}.txt"), ("time", "v(reset)"))
-        rise, _ = _edges(table["time"], table["v(reset)"], vdd, CHARGE_START)
+        rise, _ = measure.logic_edges(table["time"], table["v(reset)"], vdd, CHARGE_START)
         if len(rise) == 0:
             raise MeasurementError(f"the {energy} MeV event started no reset")
-        current = _column(table, MF_CURRENT)
+        current = column(table, MF_CURRENT)
         figures[f"mf_charge_{energy}_fc"] = 1e15 * measure.charge(table["time"], current, CHARGE_START, rise[0])
     figures["mf_charge_fc"] = abs(figures["mf_charge_75_fc"] - figures["mf_charge_30_fc"])
     return figures
@@ -227,7 +205,7 @@ def channel_errors(time, out, reset, vdd, events=CHANNEL_EVENTS):
     errors, durations, amplitudes, shaped = 0, {}, [], []
     for index, (start, energy) in enumerate(events):
         stop = events[index + 1][0] if index + 1 < len(events) else time[-1]
-        rises, falls = _edges(time, reset, vdd, start, stop)
+        rises, falls = measure.logic_edges(time, reset, vdd, start, stop)
         if energy > FULL_SCALE_MEV:
             if len(rises) == 1 and len(falls) == 1 and falls[0] > rises[0]:
                 durations[energy] = falls[0] - rises[0]
@@ -287,7 +265,7 @@ def power(folder, vdd):
 
 def startup(folder, vdd):
     table = read_table(_path(folder, "startup.txt"), ("time", "v(out)", "v(reset)"))
-    idle = table["v(reset)"] < _logic_level(vdd)
+    idle = table["v(reset)"] < measure.logic_level(vdd)
     settle = measure.settle_time(table["time"], table["v(out)"], 10e-3, idle)
     return {"settle_us": settle * 1e6, "baseline_v": table["v(out)"][-1]}
 
@@ -321,7 +299,7 @@ def _thresholds(folder, vdd):
     """Trigger and release levels of the driven detector, with their delays."""
     figures = {}
     ramp = _probe(folder, "probe_ramp.txt")
-    rises, _ = _edges(ramp["time"], ramp["v(probe_reset)"], vdd)
+    rises, _ = measure.logic_edges(ramp["time"], ramp["v(probe_reset)"], vdd)
     if len(rises) == 0:
         raise MeasurementError("the detector probe never triggered on the ramp")
     trigger = np.interp(rises[0], ramp["time"], ramp["v(probe_out)"])
@@ -330,7 +308,7 @@ def _thresholds(folder, vdd):
     for case in ("small", "full"):
         probe = _probe(folder, f"probe_{case}.txt")
         crossing = measure.crossings(probe["time"], probe["v(probe_out)"], trigger, rising=False)
-        rises, _ = _edges(probe["time"], probe["v(probe_reset)"], vdd)
+        rises, _ = measure.logic_edges(probe["time"], probe["v(probe_reset)"], vdd)
         if len(crossing) == 0 or len(rises) == 0:
             raise MeasurementError(f"the detector probe did not trigger at {case} overdrive")
         delays[case] = (rises[0] - crossing[0]) * 1e9
@@ -339,7 +317,7 @@ def _thresholds(folder, vdd):
     figures["detector_delay_spread_ns"] = abs(delays["small"] - delays["full"])
 
     climb = _probe(folder, "probe_release.txt")
-    _, falls = _edges(climb["time"], climb["v(probe_reset)"], vdd)
+    _, falls = measure.logic_edges(climb["time"], climb["v(probe_reset)"], vdd)
     if len(falls) == 0:
         raise MeasurementError("the detector probe never released on the slow climb")
     release = np.interp(falls[-1], climb["time"], climb["v(probe_out)"])
@@ -347,7 +325,7 @@ def _thresholds(folder, vdd):
     for case in RELEASE_RATES:
         probe = _probe(folder, f"probe_climb_{case}.txt")
         crossing = measure.crossings(probe["time"], probe["v(probe_out)"], release, rising=True)
-        _, falls = _edges(probe["time"], probe["v(probe_reset)"], vdd)
+        _, falls = measure.logic_edges(probe["time"], probe["v(probe_reset)"], vdd)
         if len(crossing) == 0 or len(falls) == 0:
             raise MeasurementError(f"the detector probe did not release on the {case} climb")
         figures[f"release_delay_{case}_ns"] = (falls[-1] - crossing[-1]) * 1e9

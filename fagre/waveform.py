@@ -27,3 +27,11 @@ def read_table(path, required=()):
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
     return table
 
+
+
+def column(table, suffix):
+    """The one column whose name ends in suffix."""
+    names = [name for name in table if name.endswith(suffix)]
+    if len(names) != 1:
+        raise MeasurementError(f"the table lacks {suffix}")
+    return table[names[0]]
