@@ -1,12 +1,12 @@
-.subckt saturation_detector vdd vss out vbl vref ibias reset reset_b
+.subckt saturation_detector vdd vss out div vbl vref ibias reset reset_b
 
 * pmos bias
 xmbias pbias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one 2.5 ua unit
 xmpbias pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 ua diode
 
-* vref over r0
+* vref over r0, for the release tail
 xmt1 t1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua tail
-xmi1a n1 vref t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ offset counts 2.1 times at the trigger
+xmi1a n1 vref t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ large pair
 xmi1b g0 v0 t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xmi1a
 xml1a n1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long load, its offset divided by the pair's gain
 xml1b g0 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml1a
@@ -28,7 +28,7 @@ xr013 r012 r013 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xr014 r013 r014 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xr015 r014 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 
-* degenerated string current copy
+* pg diode, degenerated
 xrd001 vdd rd001 vss sky130_fd_pr__res_high_po w=1 l=60 $ 0.32 v of degeneration
 xrd002 rd001 rd002 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrd003 rd002 rd003 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
@@ -38,76 +38,160 @@ xrd006 rd005 rd006 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrd007 rd006 rd007 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrd008 rd007 sp0 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xmp0 pg pg sp0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ large area, its offset divided by the 0.4 v of drop
-xrd101 vdd rd101 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rd0
-xrd102 rd101 rd102 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrd103 rd102 rd103 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrd104 rd103 rd104 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrd105 rd104 rd105 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrd106 rd105 rd106 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrd107 rd106 rd107 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrd108 rd107 sp1 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xmp1 top pg sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=12 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of vref/r0 into the string
 
-* threshold string, trigger tap at 32 units
-xrs01 top rs01 vss sky130_fd_pr__res_high_po w=1 l=60 $ 32 units of r0/15
-xrs02 rs01 rs02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs03 rs02 rs03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs04 rs03 rs04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs05 rs04 rs05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs06 rs05 rs06 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs07 rs06 rs07 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs08 rs07 rs08 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs09 rs08 rs09 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs10 rs09 rs10 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs11 rs10 rs11 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs12 rs11 rs12 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs13 rs12 rs13 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs14 rs13 rs14 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs15 rs14 rs15 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs16 rs15 rs16 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs17 rs16 rs17 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs18 rs17 rs18 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs19 rs18 rs19 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs20 rs19 rs20 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs21 rs20 rs21 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs22 rs21 rs22 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs23 rs22 rs23 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs24 rs23 rs24 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs25 rs24 rs25 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs26 rs25 rs26 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs27 rs26 rs27 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs28 rs27 rs28 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs29 rs28 rs29 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs30 rs29 rs30 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs31 rs30 rs31 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrs32 rs31 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xctrig vtrig vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ holds the tap against kickback
-xcff top vtrig sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ outweighs the top node, so the string pole stays out of the loop
-
-* string top held at vbl
-xmfa fa top vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched level shifters
-xmfb fb vbl vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmfa
-xmsa fa ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, about 2 ua
-xmsb fb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmsa
+* threshold string, regulated to vref at its foot
+* The string carries vref/r1 itself, so the trigger step between level and tap_b is
+* vref times a ratio of matched units and no current copy sets it.
 xmt2 t2 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua tail
-xmi2a n2 fa t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ large area, low offset
-xmi2b g2 fb t2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xmi2a
+xmi2a n2 foot t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ foot on the diode side
+xmi2b g1 vref t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmi2a
 xml2a n2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long load
-xml2b g2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml2a
-xmbot vtrig g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks the string current
-xcc g2 cz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ miller, sets the top loop crossover
-xrz1 cz vtrig vss sky130_fd_pr__res_high_po w=1 l=180 $ three units, moves the miller zero into the left half plane
+xml2b g1 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml2a
+* A second stage lifts the follower gate above the pair's tail.
+xmg2 gs g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second stage
+xmg2p gs pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua load
+xcs gs cz2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ miller, sets the loop crossover
+xrz2 cz2 g1 vss sky130_fd_pr__res_high_po w=1 l=60 $ moves the miller zero away
+xms vdd gs level vss sky130_fd_pr__nfet_05v0_nvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ native follower, level sits 1.46 v up
+xrt01 level rt01 vss sky130_fd_pr__res_high_po w=1 l=60 $ trigger step, eight units
+xrt02 rt01 rt02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrt03 rt02 rt03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrt04 rt03 rt04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrt05 rt04 rt05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrt06 rt05 rt06 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrt07 rt06 rt07 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrt08 rt07 tap_b vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb01 tap_b rb01 vss sky130_fd_pr__res_high_po w=1 l=60 $ 28 units down to the foot
+xrb02 rb01 rb02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb03 rb02 rb03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb04 rb03 rb04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb05 rb04 rb05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb06 rb05 rb06 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb07 rb06 rb07 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb08 rb07 rb08 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb09 rb08 rb09 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb10 rb09 rb10 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb11 rb10 rb11 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb12 rb11 rb12 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb13 rb12 rb13 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb14 rb13 rb14 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb15 rb14 rb15 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb16 rb15 rb16 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb17 rb16 rb17 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb18 rb17 rb18 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb19 rb18 rb19 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb20 rb19 rb20 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb21 rb20 rb21 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb22 rb21 rb22 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb23 rb22 rb23 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb24 rb23 rb24 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb25 rb24 rb25 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb26 rb25 rb26 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb27 rb26 rb27 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrb28 rb27 foot vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr101 foot r101 vss sky130_fd_pr__res_high_po w=1 l=60 $ r1 is 25 units
+xr102 r101 r102 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr103 r102 r103 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr104 r103 r104 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr105 r104 r105 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr106 r105 r106 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr107 r106 r107 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr108 r107 r108 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr109 r108 r109 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr110 r109 r110 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr111 r110 r111 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr112 r111 r112 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr113 r112 r113 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr114 r113 r114 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr115 r114 r115 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr116 r115 r116 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr117 r116 r117 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr118 r117 r118 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr119 r118 r119 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr120 r119 r120 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr121 r120 r121 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr122 r121 r122 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr123 r122 r123 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr124 r123 r124 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xr125 r124 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrf1 tap_b tf1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units into the filter
+xrf2 tf1 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against the pair's kick
+
+* divided node, one MIM unit in the core from out onto a MOS gate
+xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=21 l=20 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ strong inversion at 1.4 to 1.7 v, flat over the corners
+
+* restore from level, about 5 ms
+* The wells sit on level, so the only junction on div idles at zero bias and no leakage
+* moves its rest level. The gates go to vdd while reset is high.
+xst01 level hold st01 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ subthreshold unit, about 0.3 gohm
+xst02 st01 hold st02 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst03 st02 hold st03 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst04 st03 hold st04 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst05 st04 hold st05 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst06 st05 hold st06 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst07 st06 hold st07 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst08 st07 hold st08 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst09 st08 hold st09 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst10 st09 hold st10 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst11 st10 hold st11 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst12 st11 hold div level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrep rgate rgate level level sky130_fd_pr__pfet_g5v0d10v5 w=42 l=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ replica, 100 stack units
+xmrs1 rgate ibias rs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na
+xmrs2 rs1 ibias rs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrs3 rs2 ibias rs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrs4 rs3 ibias rs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrs5 rs4 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xcrg rgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ takes the hold line's charge after a reset
+xmh1 rgate reset_b hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ pass while idle
+xmh2 hold reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ cut while reset is high
+
+* power-on preset of div
+xcpor vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds por_node at vdd through the ramp
+xmpor1 por_node ibias ps1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na, 0.3 ms
+xmpor2 ps1 ibias ps2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmpor3 ps2 ibias ps3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmpor4 ps3 ibias ps4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmpor5 ps4 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmp1p por1 por_node vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, slow input
+xmp1n por1 por_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, slow input
+xmp2p por2 por1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmp2n por2 por1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmp3p por_b por2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmp3n por_b por2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmpre level por_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch, in the stack's well
+
+* trigger preamplifier
+xmt3 t3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 ua tail
+xmi3a pa div t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, its offset counts once per divider ratio
+xmi3b pb vtrig t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi3a
+xrpa01 pa rpa01 vss sky130_fd_pr__res_high_po w=1 l=60 $ six units, 0.9 v and a gain near 25
+xrpa02 rpa01 rpa02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpa03 rpa02 rpa03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpa04 rpa03 rpa04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpa05 rpa04 rpa05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpa06 rpa05 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpb01 pb rpb01 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rpa
+xrpb02 rpb01 rpb02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpb03 rpb02 rpb03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpb04 rpb03 rpb04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpb05 rpb04 rpb05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpb06 rpb05 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+* The clamp keeps the idle side from swinging far, so a small overdrive has less to undo.
+xmca pa pa pb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+xmcb pb pb pa vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * trigger comparator
-xmt3 t3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail
-xmi3a x out t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, offset at most 2 mv
-xmi3b n3 vtrig t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi3a
-xml3b n3 n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xml3a x n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml3b
+xmt4 t4c pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 ua tail
+xmi4x x pb t4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ x rises as div falls
+xmi4y n3 pa t4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmi4x
+xml3b n3 n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xml3a x n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml3b
 xmx1p set_b x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up lowers the threshold
 xmx1n set_b x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
 
-* release tail, eight copies of the string current
+
+* release tail, eight copies of vref over r0
 xrd201 vdd rd201 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rd0
 xrd202 rd201 rd202 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrd203 rd202 rd203 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
@@ -195,6 +279,7 @@ xmd4p reset_b qii vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as
 xmd4n reset_b qii vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ falls faster than the pull-up
 
 
+
 * wiring
 cw_out out vss 10f
 cw_vbl vbl vss 5f
@@ -205,27 +290,21 @@ cw_t1 t1 vss 2f
 cw_n1 n1 vss 2f
 cw_g0 g0 vss 3f
 cw_v0 v0 vss 3f
-cw_pg pg vss 5f
+cw_pg pg vss 3f
 cw_sp0 sp0 vss 2f
-cw_sp1 sp1 vss 2f
 cw_sp2 sp2 vss 2f
-cw_top top vss 5f
 cw_vtrig vtrig vss 5f
-cw_fa fa vss 3f
-cw_fb fb vss 3f
 cw_t2 t2 vss 2f
 cw_n2 n2 vss 2f
-cw_g2 g2 vss 3f
-cw_cz cz vss 2f
 cw_t3 t3 vss 2f
 cw_n3 n3 vss 2f
 cw_x x vss 3f
-cw_set_b set_b vss 3f
-cw_nt nt vss 3f
-cw_t4 t4 vss 3f
+cw_set_b set_b vss 2f
+cw_nt nt vss 2f
+cw_t4 t4 vss 2f
 cw_s4 s4 vss 2f
-cw_n4a n4a vss 3f
-cw_n4b n4b vss 3f
+cw_n4a n4a vss 2f
+cw_n4b n4b vss 2f
 cw_t5 t5 vss 2f
 cw_n5 n5 vss 2f
 cw_y y vss 3f
@@ -243,8 +322,24 @@ cw_qi qi vss 3f
 cw_qii qii vss 3f
 cw_reset reset vss 10f
 cw_reset_b reset_b vss 10f
+cw_cz2 cz2 vss 3f
+cw_div div vss 10f
+cw_foot foot vss 3f
+cw_g1 g1 vss 3f
+cw_gs gs vss 3f
+cw_hold hold vss 5f
+cw_level level vss 5f
+cw_pa pa vss 3f
+cw_pb pb vss 3f
+cw_por1 por1 vss 2f
+cw_por2 por2 vss 2f
+cw_por_b por_b vss 3f
+cw_por_node por_node vss 3f
+cw_rgate rgate vss 3f
+cw_t4c t4c vss 2f
+cw_tap_b tap_b vss 2f
 
-* resistor taps
+* resistor taps and stack nodes
 cw_r001 r001 vss 2f
 cw_r002 r002 vss 2f
 cw_r003 r003 vss 2f
@@ -266,44 +361,6 @@ cw_rd004 rd004 vss 2f
 cw_rd005 rd005 vss 2f
 cw_rd006 rd006 vss 2f
 cw_rd007 rd007 vss 2f
-cw_rd101 rd101 vss 2f
-cw_rd102 rd102 vss 2f
-cw_rd103 rd103 vss 2f
-cw_rd104 rd104 vss 2f
-cw_rd105 rd105 vss 2f
-cw_rd106 rd106 vss 2f
-cw_rd107 rd107 vss 2f
-cw_rs01 rs01 vss 2f
-cw_rs02 rs02 vss 2f
-cw_rs03 rs03 vss 2f
-cw_rs04 rs04 vss 2f
-cw_rs05 rs05 vss 2f
-cw_rs06 rs06 vss 2f
-cw_rs07 rs07 vss 2f
-cw_rs08 rs08 vss 2f
-cw_rs09 rs09 vss 2f
-cw_rs10 rs10 vss 2f
-cw_rs11 rs11 vss 2f
-cw_rs12 rs12 vss 2f
-cw_rs13 rs13 vss 2f
-cw_rs14 rs14 vss 2f
-cw_rs15 rs15 vss 2f
-cw_rs16 rs16 vss 2f
-cw_rs17 rs17 vss 2f
-cw_rs18 rs18 vss 2f
-cw_rs19 rs19 vss 2f
-cw_rs20 rs20 vss 2f
-cw_rs21 rs21 vss 2f
-cw_rs22 rs22 vss 2f
-cw_rs23 rs23 vss 2f
-cw_rs24 rs24 vss 2f
-cw_rs25 rs25 vss 2f
-cw_rs26 rs26 vss 2f
-cw_rs27 rs27 vss 2f
-cw_rs28 rs28 vss 2f
-cw_rs29 rs29 vss 2f
-cw_rs30 rs30 vss 2f
-cw_rs31 rs31 vss 2f
 cw_rd201 rd201 vss 2f
 cw_rd202 rd202 vss 2f
 cw_rd203 rd203 vss 2f
@@ -319,5 +376,93 @@ cw_ry2 ry2 vss 2f
 cw_ry3 ry3 vss 2f
 cw_ry4 ry4 vss 2f
 cw_ry5 ry5 vss 2f
+cw_ps1 ps1 vss 2f
+cw_ps2 ps2 vss 2f
+cw_ps3 ps3 vss 2f
+cw_ps4 ps4 vss 2f
+cw_r101 r101 vss 2f
+cw_r102 r102 vss 2f
+cw_r103 r103 vss 2f
+cw_r104 r104 vss 2f
+cw_r105 r105 vss 2f
+cw_r106 r106 vss 2f
+cw_r107 r107 vss 2f
+cw_r108 r108 vss 2f
+cw_r109 r109 vss 2f
+cw_r110 r110 vss 2f
+cw_r111 r111 vss 2f
+cw_r112 r112 vss 2f
+cw_r113 r113 vss 2f
+cw_r114 r114 vss 2f
+cw_r115 r115 vss 2f
+cw_r116 r116 vss 2f
+cw_r117 r117 vss 2f
+cw_r118 r118 vss 2f
+cw_r119 r119 vss 2f
+cw_r120 r120 vss 2f
+cw_r121 r121 vss 2f
+cw_r122 r122 vss 2f
+cw_r123 r123 vss 2f
+cw_r124 r124 vss 2f
+cw_rb01 rb01 vss 2f
+cw_rb02 rb02 vss 2f
+cw_rb03 rb03 vss 2f
+cw_rb04 rb04 vss 2f
+cw_rb05 rb05 vss 2f
+cw_rb06 rb06 vss 2f
+cw_rb07 rb07 vss 2f
+cw_rb08 rb08 vss 2f
+cw_rb09 rb09 vss 2f
+cw_rb10 rb10 vss 2f
+cw_rb11 rb11 vss 2f
+cw_rb12 rb12 vss 2f
+cw_rb13 rb13 vss 2f
+cw_rb14 rb14 vss 2f
+cw_rb15 rb15 vss 2f
+cw_rb16 rb16 vss 2f
+cw_rb17 rb17 vss 2f
+cw_rb18 rb18 vss 2f
+cw_rb19 rb19 vss 2f
+cw_rb20 rb20 vss 2f
+cw_rb21 rb21 vss 2f
+cw_rb22 rb22 vss 2f
+cw_rb23 rb23 vss 2f
+cw_rb24 rb24 vss 2f
+cw_rb25 rb25 vss 2f
+cw_rb26 rb26 vss 2f
+cw_rb27 rb27 vss 2f
+cw_rpa01 rpa01 vss 2f
+cw_rpa02 rpa02 vss 2f
+cw_rpa03 rpa03 vss 2f
+cw_rpa04 rpa04 vss 2f
+cw_rpa05 rpa05 vss 2f
+cw_rpb01 rpb01 vss 2f
+cw_rpb02 rpb02 vss 2f
+cw_rpb03 rpb03 vss 2f
+cw_rpb04 rpb04 vss 2f
+cw_rpb05 rpb05 vss 2f
+cw_rs1 rs1 vss 2f
+cw_rs2 rs2 vss 2f
+cw_rs3 rs3 vss 2f
+cw_rs4 rs4 vss 2f
+cw_rt01 rt01 vss 2f
+cw_rt02 rt02 vss 2f
+cw_rt03 rt03 vss 2f
+cw_rt04 rt04 vss 2f
+cw_rt05 rt05 vss 2f
+cw_rt06 rt06 vss 2f
+cw_rt07 rt07 vss 2f
+cw_st01 st01 vss 1f
+cw_st02 st02 vss 1f
+cw_st03 st03 vss 1f
+cw_st04 st04 vss 1f
+cw_st05 st05 vss 1f
+cw_st06 st06 vss 1f
+cw_st07 st07 vss 1f
+cw_st08 st08 vss 1f
+cw_st09 st09 vss 1f
+cw_st10 st10 vss 1f
+cw_st11 st11 vss 1f
+cw_tf1 tf1 vss 2f
 
 .ends saturation_detector
