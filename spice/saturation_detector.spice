@@ -146,9 +146,10 @@ xcrg rgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ takes the hold line's char
 xmh1 rgate reset_b hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ pass while idle
 xmh2 hold reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ cut while reset is high
 
-* power-on preset of div
-xcpor vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds por_node at vdd through the ramp
-xmpor1 por_node ibias ps1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na, 0.3 ms
+* power-on preset of div, until out has settled
+xcpor1 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ two units hold por_node at vdd through the ramp
+xcpor2 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 0.7 ms at 8 na
+xmpor1 por_node ibias ps1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na
 xmpor2 ps1 ibias ps2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xmpor3 ps2 ibias ps3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xmpor4 ps3 ibias ps4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
@@ -159,6 +160,22 @@ xmp2p por2 por1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 xmp2n por2 por1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xmp3p por_b por2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xmp3n por_b por2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* power-on reset, about 60 us
+* The latch is set at power-up, so the sink holds the input down until out has come up
+* and the release clears it. Without it the core came up from an idle latch and settled
+* in 650 us at fast_hot.
+xcset vdd set_node sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pf
+xmps1 set_node ibias pn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na
+xmps2 pn1 ibias pn2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmps3 pn2 ibias pn3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmps4 pn3 ibias pn4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmps5 pn4 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xms1p set1 set_node vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, slow input
+xms1n set1 set_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, slow input
+xms2p force set1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xms2n force set1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmforce set_b force vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outweighs the weak pull-up
 xmpre level por_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch, in the stack's well
 
 * trigger preamplifier
@@ -325,6 +342,7 @@ cw_reset_b reset_b vss 10f
 cw_cz2 cz2 vss 3f
 cw_div div vss 10f
 cw_foot foot vss 3f
+cw_force force vss 3f
 cw_g1 g1 vss 3f
 cw_gs gs vss 3f
 cw_hold hold vss 5f
@@ -336,6 +354,8 @@ cw_por2 por2 vss 2f
 cw_por_b por_b vss 3f
 cw_por_node por_node vss 3f
 cw_rgate rgate vss 3f
+cw_set1 set1 vss 2f
+cw_set_node set_node vss 2f
 cw_t4c t4c vss 2f
 cw_tap_b tap_b vss 2f
 
@@ -376,6 +396,10 @@ cw_ry2 ry2 vss 2f
 cw_ry3 ry3 vss 2f
 cw_ry4 ry4 vss 2f
 cw_ry5 ry5 vss 2f
+cw_pn1 pn1 vss 2f
+cw_pn2 pn2 vss 2f
+cw_pn3 pn3 vss 2f
+cw_pn4 pn4 vss 2f
 cw_ps1 ps1 vss 2f
 cw_ps2 ps2 vss 2f
 cw_ps3 ps3 vss 2f

@@ -2,14 +2,16 @@ FAGRE model: trigger and release levels and delays of the saturation detector
 .include $ROOT/spice/channel.spice
 
 * The channel's blocks in the channel's own order, so that a mismatch sample draws the
-* same devices as in every other deck, with the detector's out and outputs brought out.
-* The detector reads the core's own vbl.
+* same devices as in every other deck, with the detector's outputs brought out. The core's
+* out is the driven probe, so the trigger divider's own unit in the core feeds div, and the
+* follower drives a load of its own. The detector reads the core's own vbl.
 .subckt detector_in_channel vdd vss in out ibias vref probe probe_reset probe_reset_b
 xbias vdd vss ibias pbias nsink ncas bias
-xcsa vdd vss in out amp_out vbl ibias pbias nsink ncas vss vdd csa
+xcsa vdd vss in probe amp_out vbl ibias pbias nsink ncas vss vdd div csa
 xfollower vdd vss amp_out out ibias follower
-xdetector vdd vss probe vbl vref ibias probe_reset probe_reset_b saturation_detector
+xdetector vdd vss probe div vbl vref ibias probe_reset probe_reset_b saturation_detector
 xsink vdd vss in vref ibias vss vdd reset_sink
+cw_div div vss 10f
 .ends detector_in_channel
 
 vdd vdd 0 {vdd}

@@ -5,9 +5,9 @@ FAGRE model: sink current and its noise while draining
 * same devices as in every other deck, with the sink's input and switches brought out.
 .subckt sink_in_channel vdd vss in out ibias vref sink_in sink_reset sink_reset_b
 xbias vdd vss ibias pbias nsink ncas bias
-xcsa vdd vss in out amp_out vbl ibias pbias nsink ncas vss vdd csa
+xcsa vdd vss in out amp_out vbl ibias pbias nsink ncas vss vdd div csa
 xfollower vdd vss amp_out out ibias follower
-xdetector vdd vss out vbl vref ibias reset reset_b saturation_detector
+xdetector vdd vss out div vbl vref ibias reset reset_b saturation_detector
 xsink vdd vss sink_in vref ibias sink_reset sink_reset_b reset_sink
 .ends sink_in_channel
 
