@@ -3,7 +3,7 @@ CONFIG := signoff/fagre.toml
 CORNER ?= tt
 BENCH ?= channel
 
-.PHONY: setup channel sim test signoff lock crossings mf-charge layout layout-png model-records mismatch-records plots
+.PHONY: setup channel sim test signoff lock crossings mf-charge layout layout-png model-run model-records rate-records mismatch-records plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,10 +35,17 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/csa.gds doc/csa_layout.png
 
-model-records: setup layout
+MODEL_CHANNEL := build/records/spec/model/tt/channel.json
+
+model-run: setup layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/records
-	$(PYTHON) -m fagre.records spectrum build/records/spec/model/tt/channel.json doc/records/model_spectrum.csv
-	$(PYTHON) -m fagre.records linearity build/records/spec/model/tt/channel.json doc/records/model_linearity.csv
+
+model-records: model-run
+	$(PYTHON) -m fagre.records spectrum $(MODEL_CHANNEL) doc/records/model_spectrum.csv
+	$(PYTHON) -m fagre.records linearity $(MODEL_CHANNEL) doc/records/model_linearity.csv
+
+rate-records: model-run
+	$(PYTHON) -m fagre.records rate $(MODEL_CHANNEL) doc/records/model_rate.csv
 
 mismatch-records: setup layout
 	signoff sim $(CONFIG) step power sink noise --corner tt --samples 100 --out build/mismatch

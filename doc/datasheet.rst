@@ -471,12 +471,75 @@ results are committed under doc/records with the run that made them.
      - doc/records/model_linearity.csv: linear range within 0.002% of
        energy; reset range within 0.0012% from 50 MeV, up to 0.29% low from
        30 to 34 MeV
+   * - the 5 MeV line at 1 and 5 kHz, Poisson arrivals
+     - ``make rate-records`` (tt, ext)
+     - doc/records/model_rate.csv, described below
    * - 100 mismatch samples of the short testbenches
      - ``make mismatch-records`` (tt, ext)
      - doc/records/mismatch_100.csv: ENC 266.4 to 286.0 e- (limit 300 e-;
        sample 68 lies 1 e- over the 285 e- design budget), rise 8.37 to
        9.03 ns at 4 pF, overshoot at most 2.81% (2 pF), power 2.16 to
        2.30 mW, sink loop overshoot at most 0.003%
+
+The record at rate places 5 MeV linear pulses at Poisson times on one
+continuous record for each rate, 600 pulses expected, and compares them with
+600 isolated pulses, each in a record of its own. It is made by ``make
+rate-records`` from the model with its parameters from ``signoff sim
+signoff/fagre.toml model --corner tt --samples 0`` (extracted core), seed 7.
+Each pulse follows the simulated return for 300 us and the return's fit after
+that, up to 1.5 ms. Every pulse is read as the linear pulses of the spectrum
+are. The record is deconvolved by the measured return, and the moving window
+is read at the middle of its flat top, against the baseline of a 10.5 ms idle
+record of the model. The record starts on an idle channel and holds 5 MeV
+pulses only, without over-range events and their resets. A pulse whose reading
+would lie past the record's end is dropped. None was, and 624 pulses were read
+at 1 kHz and 580 at 5 kHz.
+
+.. list-table:: The 5 MeV line at rate (model, tt, ext)
+   :header-rows: 1
+
+   * - Pulses
+     - Read
+     - Joined
+     - Shift, all
+     - FWHM, all
+     - Shift, alone
+     - FWHM, alone
+   * - isolated
+     - 600
+     -
+     -
+     - 1.92 keV (0.038%)
+     -
+     - 1.92 keV (0.038%)
+   * - 1 kHz
+     - 624
+     - 6
+     - +34.3 keV (+0.69%)
+     - 872 keV (17.4%)
+     - -0.10 keV (-0.002%)
+     - 2.54 keV (0.051%)
+   * - 5 kHz
+     - 580
+     - 4
+     - +33.3 keV (+0.67%)
+     - 940 keV (18.8%)
+     - +0.08 keV (+0.002%)
+     - 3.98 keV (0.080%)
+
+The reading has no pile-up rejection, and over all read pulses the line is far
+off. Its mean lies 0.7% high at both rates and its FWHM (2.355 standard
+deviations, as for every line of the model) is 17 to 19% of the energy. Both
+figures come from the few pulses that another pulse joined within the 2.5 us
+of their reading (6 at 1 kHz, 4 at 5 kHz), which read up to about twice the
+energy. The pulses read alone are picked by the model's known arrival times,
+which a digitizer does not have. Their shift lies within two standard errors
+of zero (0.06 keV at 1 kHz, 0.08 keV at 5 kHz), so the slow tail, deconvolved
+by its measured return, does not move the line. Their FWHM grows with the
+rate, to twice the isolated width at 5 kHz. The six-mode fit of the return
+does not follow the simulated return exactly in the first tens of
+microseconds, so a pulse that follows another within that time reads slightly
+off.
 
 Plots
 -----

@@ -276,12 +276,12 @@ def fit_return(time, shape, modes=RETURN_MODES, step=RETURN_STEP):
     return ReturnModel(amplitude, pole, error)
 
 
-def deconvolve(samples, model):
-    """Staircase of charge steps whose sum of returns gives samples, in volts of step.
+def inverse_return(model):
+    """Second-order sections that turn samples into charge steps, in volts of step.
 
     The inverse of the sampled return is built from its zeros in continuous time, mapped
-    to the sample rate, and run as second-order sections: the polynomial of the sampled
-    return has its roots packed near one, where a direct expansion loses them.
+    to the sample rate: the polynomial of the sampled return has its roots packed near
+    one, where a direct expansion loses them.
     """
     scale = 1e-6
     numerator = np.zeros(1, dtype=complex)
@@ -295,18 +295,30 @@ def deconvolve(samples, model):
     if np.any(zeros.real >= 0):
         raise MeasurementError("the return has a zero in the right half-plane, so it has no stable inverse")
     peak = np.real(np.sum(model.amplitude))
-    inverse = signal.zpk2sos(np.exp(model.pole * SAMPLE_PERIOD),
-                             np.append(np.exp(zeros * SAMPLE_PERIOD), 0.0), 1 / peak)
-    steps = signal.sosfilt(inverse, samples)
-    return np.cumsum(steps)
+    return signal.zpk2sos(np.exp(model.pole * SAMPLE_PERIOD),
+                          np.append(np.exp(zeros * SAMPLE_PERIOD), 0.0), 1 / peak)
 
 
-def moving_window(samples, model, window, average):
-    """Moving-window deconvolution: the staircase's rise over window samples, averaged over average."""
-    staircase = deconvolve(samples, model)
+def deconvolve(samples, model):
+    """Staircase of charge steps whose sum of returns gives samples, in volts of step."""
+    return np.cumsum(signal.sosfilt(inverse_return(model), samples))
+
+
+def trapezoid(staircase, window, average):
+    """The staircase's rise over window samples, averaged over average; zero until both are filled."""
     rise = staircase[window:] - staircase[:-window]
     kernel = np.ones(average) / average
     return np.concatenate((np.zeros(window + average - 1), np.convolve(rise, kernel, mode="valid")))
+
+
+def moving_window(samples, model, window, average):
+    """Moving-window deconvolution of samples by the return model."""
+    return trapezoid(deconvolve(samples, model), window, average)
+
+
+def reading_index(arrivals, window=MWD_WINDOW, average=MWD_AVERAGE):
+    """Sample at the middle of each trapezoid's flat top, for pulses arriving at arrivals."""
+    return np.floor(np.asarray(arrivals) / SAMPLE_PERIOD).astype(int) + (window + average) // 2 + 2
 
 
 # lines of over-range events
@@ -404,8 +416,7 @@ def linear_record(channel, arrivals, charges, count, rng):
 
 def linear_amplitudes(samples, baseline, arrivals, return_model, window=MWD_WINDOW, average=MWD_AVERAGE):
     """Heights of the deconvolved steps, read at the middle of each trapezoid's flat top."""
-    trapezoid = moving_window(baseline - samples, return_model, window, average)
-    reading = np.floor(np.asarray(arrivals) / SAMPLE_PERIOD).astype(int) + (window + average) // 2 + 2
+    reading = reading_index(arrivals, window, average)
     if np.any(reading >= len(samples)):
         raise MeasurementError("a pulse lies too close to the end of the record to be read")
-    return trapezoid[reading]
+    return moving_window(baseline - samples, return_model, window, average)[reading]

@@ -1,10 +1,11 @@
+import json
 import math
 import os
 
 import numpy as np
 import pytest
 
-from fagre import model, model_bench
+from fagre import model, model_bench, records
 from fagre.measure import MEV_CHARGE, MeasurementError
 
 PERIOD = model.SAMPLE_PERIOD
@@ -156,6 +157,113 @@ def test_sink_noise_widens_the_line():
     charge_noise = math.sqrt(1e-24 / 2 / (50 * MEV_CHARGE / 1.2e-6))
     expected = 100 * model.FWHM_PER_SIGMA * charge_noise / 1.2e-6
     assert widths[50] == pytest.approx(expected, rel=0.35)
+
+
+# linear pulses at rate
+
+def exponential_channel(tau, density=1e-40):
+    time = np.arange(0, 300e-6, 10e-9)
+    return channel(pulse_time=time, pulse_shape=np.exp(-time / tau), output_noise=flat_spectrum(density))
+
+
+# white noise of 0.2 mV rms, which dithers the converter's 0.18 mV steps
+DITHER = 0.2e-3**2 * 2 * PERIOD
+
+
+def exponential_fit(tau):
+    time = np.arange(0, 300e-6, 10e-9)
+    return model.fit_return(time, np.exp(-time / tau))
+
+
+def test_heights_at_rate_of_ideal_exponentials():
+    ideal = exponential_channel(100e-6)
+    rng = np.random.default_rng(2)
+    baseline = records.idle_baseline(ideal, rng)
+    heights, dropped, piled = records.rate_readings(ideal, 20e3, 300, rng, baseline, piece=1 << 16)
+    height = ideal.gain * records.RATE_ENERGY * MEV_CHARGE
+    assert len(heights) + dropped > 250 and dropped == 0
+    assert heights[~piled] == pytest.approx(height, rel=5e-4)
+    assert np.sum(piled) > 0 and np.all(heights[piled] > 1.05 * height)
+
+
+def test_pieces_read_as_one_record():
+    ideal = exponential_channel(100e-6)
+    whole, _, _ = records.rate_readings(ideal, 20e3, 100, np.random.default_rng(4), 2.3)
+    pieces, _, _ = records.rate_readings(ideal, 20e3, 100, np.random.default_rng(4), 2.3, piece=5000)
+    assert pieces == pytest.approx(whole, abs=1e-12)
+
+
+@pytest.mark.parametrize("read_tau", [50e-6, 200e-6])
+def test_shift_at_rate_of_a_mismatched_return(read_tau):
+    tau, rate = 100e-6, 20e3
+    ideal = exponential_channel(tau, DITHER)
+    reading = exponential_fit(read_tau)
+    rng = np.random.default_rng(6)
+    baseline = records.idle_baseline(ideal, rng)
+    isolated = records.linear_heights(ideal, records.RATE_ENERGY, 20, rng, reading, baseline)
+    heights, _, piled = records.rate_readings(ideal, rate, 600, rng, baseline, reading)
+
+    # tails of earlier pulses seen through a single-pole inverse of the wrong time constant
+    decay, read_decay = math.exp(-PERIOD / tau), math.exp(-PERIOD / read_tau)
+    window = model.MWD_WINDOW * PERIOD
+    tail = rate * tau * (1 - math.exp(-window / tau)) * (decay - read_decay) / (1 - decay)
+    height = ideal.gain * records.RATE_ENERGY * MEV_CHARGE
+    shift = np.mean(heights[~piled]) / np.mean(isolated) - 1
+    assert shift == pytest.approx(tail * height / np.mean(isolated), rel=0.05)
+
+
+def test_piled_up_pulses_of_known_arrivals():
+    arrivals = np.array([10e-6, 11e-6, 100e-6, 103e-6])
+    piled = records.piled_up(arrivals, model.reading_index(arrivals))
+    assert list(piled) == [True, True, False, False]
+
+
+def test_rate_line_of_ideal_exponentials():
+    dithered = exponential_channel(100e-6, DITHER)
+    rows = records.rate_line(dithered, np.random.default_rng(8), rates=(20e3,), expected=560)
+    assert [row["rate_hz"] for row in rows] == ["isolated", "20000"]
+    isolated, stream = rows
+
+    # the trapezoid's noise is the difference of two averages of 100 samples
+    step = (model.ADC_RANGE[1] - model.ADC_RANGE[0]) / 2**model.ADC_BITS
+    sigma = math.sqrt((DITHER / (2 * PERIOD) + step**2 / 12) * 2 / model.MWD_AVERAGE)
+    width = 1e3 * model.FWHM_PER_SIGMA * sigma / (dithered.gain * MEV_CHARGE)
+    assert isolated["events"] == 560 and float(isolated["fwhm_kev"]) == pytest.approx(width, rel=0.15)
+    assert stream["events"] >= 500 and stream["piled_up"] > 0
+    assert float(stream["alone_fwhm_kev"]) == pytest.approx(width, rel=0.15)
+    assert abs(float(stream["alone_shift_kev"])) < 4 * float(stream["alone_shift_error_kev"])
+    assert float(stream["shift_kev"]) > 10 * float(stream["alone_shift_error_kev"])
+
+
+@pytest.mark.parametrize("rate", [0.0, -1e3, float("nan")])
+def test_rate_that_is_not_positive_fails(rate):
+    with pytest.raises(MeasurementError):
+        records.rate_readings(exponential_channel(100e-6), rate, 100, np.random.default_rng(1), 2.3)
+
+
+def test_too_few_pulses_at_rate_fail():
+    with pytest.raises(MeasurementError):
+        records.rate_line(exponential_channel(100e-6), np.random.default_rng(1), rates=(20e3,), expected=100)
+
+
+def test_return_that_has_not_settled_fails():
+    with pytest.raises(MeasurementError):
+        records.rate_readings(exponential_channel(1e-3), 5e3, 100, np.random.default_rng(1), 2.3)
+
+
+def test_channel_file_without_the_return_fails(tmp_path):
+    path = tmp_path / "channel.json"
+    model_bench.save_channel(exponential_channel(100e-6), str(path))
+    data = json.loads(path.read_text())
+    del data["pulse_shape"]
+    path.write_text(json.dumps(data))
+    assert records.main(["rate", str(path), str(tmp_path / "rate.csv")]) == 1
+    assert not (tmp_path / "rate.csv").exists()
+
+    data["pulse_shape"] = [0.0, "garbled"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(MeasurementError):
+        records.fitted_return(model_bench.load_channel(str(path)))
 
 
 # reading the block simulations
