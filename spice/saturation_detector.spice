@@ -119,7 +119,7 @@ xrf2 tf1 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against the pair's kick
 
 * divided node, one MIM unit in the core from out onto a MOS gate
-xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=21 l=20 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ strong inversion at 1.4 to 1.7 v, flat over the corners
+xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20.8 l=20 nf=1 ad=6.03 as=6.03 pd=42.18 ps=42.18 $ strong inversion at 1.4 to 1.7 v, flat over the corners
 
 * restore from level, about 5 ms
 * The wells sit on level, so the only junction on div idles at zero bias and no leakage
