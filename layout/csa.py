@@ -61,14 +61,14 @@ DAMPING_CAP = (8, 34, "amp_out", "damp")
 # filter capacitors to vss: name, size, top plate
 FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level"), ("xcg", 15, "damp_gate")]
 
-PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b"]
+PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b", "div"]
 
 # channel tracks, bottom to top
 TRACKS = [
     "vss", "in", "ncas", "fold", "fold_source", "nsink", "pbias", "ibias", "nano", "vbl",
     "replica_drain", "in_replica", "rep_gate", "nano_sink", "pullup_bias", "sink_mid", "hold",
     "pullup_mid", "level", "damp_gate", "damp_mid", "follower_drain", "switch_gate", "open_gate", "reset", "reset_b", "out",
-    "mf_gate", "amp_out", "damp", "vdd", "mf_drain",
+    "mf_gate", "amp_out", "damp", "vdd", "mf_drain", "div",
 ]
 WIDE_TRACKS = {"vdd": 1.2, "vss": 1.2}
 # extra space on each side of a track
@@ -305,7 +305,7 @@ def mim_unit(x, y, size):
 
 
 # columns by rows of units inside a ring of dummy units on vss, all connections leaving on the lower side
-def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, rows=2):
+def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, rows=2, divider=None):
     low = "met3" if side == "b" else "met1"
     pitch = size + gap
     margin = 1.5
@@ -340,11 +340,28 @@ def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, r
             via_stack(*land, "met3", "met4")
     middle = columns // 2
     xc = (ux[middle] + size + ux[middle + 1]) / 2
-    yc = (uy[rows // 2] + size + uy[rows // 2 + 1]) / 2
-    for j in range(1, rows + 1):
-        box("met4", centres[1, j][0], centres[1, j][1] - 0.25, centres[columns, j][0], centres[1, j][1] + 0.25)
-    # top plate leaves through the gap between the two lower dummies
+    yc = uy[1] + (rows * pitch - gap) / 2
     exit_y = y0 - 3.0
+    if divider is None:
+        for j in range(1, rows + 1):
+            box("met4", centres[1, j][0], centres[1, j][1] - 0.25, centres[columns, j][0], centres[1, j][1] + 0.25)
+    else:
+        # top plates beside the divider joined over the gap above the row, clear of its own strap
+        row_y = centres[1, 1][1]
+        band = uy[1] + size + gap / 2
+        right = centres[middle + 2, 1][0]
+        box("met4", centres[1, 1][0], row_y - 0.25, xc + 0.25, row_y + 0.25)
+        box("met4", right - 0.25, row_y - 0.25, centres[columns, 1][0], row_y + 0.25)
+        box("met4", xc - 0.25, row_y, xc + 0.25, band + 0.25)
+        box("met4", xc - 0.25, band - 0.25, right + 0.25, band + 0.25)
+        box("met4", right - 0.25, row_y, right + 0.25, band + 0.25)
+        # divider top plate leaves through the gap on its other side
+        divider_x = xc + pitch
+        box("met4", centres[middle + 1, 1][0], row_y - 0.25, divider_x + 0.25, row_y + 0.25)
+        box("met4", divider_x - 0.25, exit_y, divider_x + 0.25, row_y + 0.25)
+        via_stack(divider_x - 0.5, exit_y, divider_x + 0.5, exit_y + 1.0, low, "met4")
+        stub(divider, divider_x, exit_y + 0.5, side)
+    # top plate leaves through the gap between the two lower dummies
     box("met4", xc - 0.25, exit_y, xc + 0.25, centres[1, rows][1] + 0.25)
     via_stack(xc - 0.5, exit_y, xc + 0.5, exit_y + 1.0, low, "met4")
     stub(top_net, xc, exit_y + 0.5, side)
@@ -543,7 +560,9 @@ row_b = y + 2.0
 
 # row B, above the channel
 x = 2.0
-x = mim_array(x, row_b + 4.0, 11, "in", "out") + 4.0
+# Cf and the divider share one row of five units inside the dummy ring, the divider in the
+# middle. It then sits on Cf's centroid, and every unit has a unit of the same size on each side.
+x = mim_array(x, row_b + 4.0, 11, "in", "out", columns=5, rows=1, divider="div") + 4.0
 
 # switches and the matched pairs
 x = small_devices(x, row_b, SMALL_DEVICES[:leading]) + 1.0
