@@ -50,8 +50,10 @@ xml2b g1 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=1.16 as=1.16 p
 * A second stage lifts the follower gate above the pair's tail.
 xmg2 gs g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second stage
 xmg2p gs pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua load
-xcs gs cz2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ miller, sets the loop crossover
-xrz2 cz2 g1 vss sky130_fd_pr__res_high_po w=1 l=60 $ moves the miller zero away
+xcs gs cz2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ miller, crossover well below the string's own poles
+xrz2 cz2 rz2 vss sky130_fd_pr__res_high_po w=1 l=60 $ three units move the miller zero away
+xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrz4 rz3 g1 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xms vdd gs level vss sky130_fd_pr__nfet_05v0_nvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ native follower, level sits 1.46 v up
 xrt01 level rt01 vss sky130_fd_pr__res_high_po w=1 l=60 $ trigger step, eight units
 xrt02 rt01 rt02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
@@ -121,27 +123,34 @@ xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against
 * divided node, one MIM unit in the core from out onto a MOS gate
 xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20.8 l=20 nf=1 ad=6.03 as=6.03 pd=42.18 ps=42.18 $ strong inversion at 1.4 to 1.7 v, flat over the corners
 
-* restore from level, about 5 ms
+* restore from level, 3 to 8 ms
 * The wells sit on level, so the only junction on div idles at zero bias and no leakage
 * moves its rest level. The gates go to vdd while reset is high.
-xst01 level hold st01 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ subthreshold unit, about 0.3 gohm
-xst02 st01 hold st02 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst03 st02 hold st03 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst04 st03 hold st04 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst05 st04 hold st05 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst06 st05 hold st06 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst07 st06 hold st07 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst08 st07 hold st08 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst09 st08 hold st09 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst10 st09 hold st10 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst11 st10 hold st11 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xst12 st11 hold div level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xmrep rgate rgate level level sky130_fd_pr__pfet_g5v0d10v5 w=42 l=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ replica, 100 stack units
-xmrs1 rgate ibias rs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na
+xst01 level hold st01 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ subthreshold unit, about 0.4 gohm
+xst02 st01 hold st02 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst03 st02 hold st03 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst04 st03 hold st04 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst05 st04 hold st05 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst06 st05 hold st06 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst07 st06 hold st07 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst08 st07 hold st08 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst09 st08 hold st09 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst10 st09 hold st10 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst11 st10 hold st11 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst12 st11 hold st12 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst13 st12 hold st13 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst14 st13 hold st14 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst15 st14 hold st15 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xst16 st15 hold div level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrep rgate rgate level level sky130_fd_pr__pfet_g5v0d10v5 w=42 l=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ replica, 200 stack units
+xmrs1 rgate ibias rs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ eight in series, about 5 na
 xmrs2 rs1 ibias rs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xmrs3 rs2 ibias rs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xmrs4 rs3 ibias rs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
-xmrs5 rs4 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrs5 rs4 ibias rs5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrs6 rs5 ibias rs6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrs7 rs6 ibias rs7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmrs8 rs7 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xcrg rgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ takes the hold line's charge after a reset
 xmh1 rgate reset_b hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ pass while idle
 xmh2 hold reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ cut while reset is high
@@ -469,6 +478,9 @@ cw_rs1 rs1 vss 2f
 cw_rs2 rs2 vss 2f
 cw_rs3 rs3 vss 2f
 cw_rs4 rs4 vss 2f
+cw_rs5 rs5 vss 2f
+cw_rs6 rs6 vss 2f
+cw_rs7 rs7 vss 2f
 cw_rt01 rt01 vss 2f
 cw_rt02 rt02 vss 2f
 cw_rt03 rt03 vss 2f
@@ -476,6 +488,8 @@ cw_rt04 rt04 vss 2f
 cw_rt05 rt05 vss 2f
 cw_rt06 rt06 vss 2f
 cw_rt07 rt07 vss 2f
+cw_rz2 rz2 vss 2f
+cw_rz3 rz3 vss 2f
 cw_st01 st01 vss 1f
 cw_st02 st02 vss 1f
 cw_st03 st03 vss 1f
@@ -487,6 +501,10 @@ cw_st08 st08 vss 1f
 cw_st09 st09 vss 1f
 cw_st10 st10 vss 1f
 cw_st11 st11 vss 1f
+cw_st12 st12 vss 1f
+cw_st13 st13 vss 1f
+cw_st14 st14 vss 1f
+cw_st15 st15 vss 1f
 cw_tf1 tf1 vss 2f
 
 .ends saturation_detector
