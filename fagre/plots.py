@@ -60,6 +60,8 @@ def reset_fit(run, corner, path):
     """The 250 MeV reset on transistors, its 100 MHz samples and the model's ramp fit back to the tip."""
     table = read_table(os.path.join(bench_folder(run, "reset", corner), "reset_250.txt"), post.RESET_COLUMNS)
     channel = load_channel(os.path.join(bench_folder(run, "model", corner), "channel.json"))
+    alone = table["time"] < post.after_arrival(table)
+    table = {name: values[alone] for name, values in table.items()}
     time, out = table["time"], table["v(out)"]
     start = post.CHARGE_START - model.PRETRIGGER
     sample_time = start + np.arange(int((time[-1] - start) / model.SAMPLE_PERIOD)) * model.SAMPLE_PERIOD

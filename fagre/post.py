@@ -29,6 +29,7 @@ TAIL_ENERGIES = ("5", "25")
 TAIL_START = 5e-6
 RETURN_TOLERANCE = 0.01
 CHARGE_START = 1e-6
+TRIGGER_START = 0.2e-6
 DETECTOR_CAPACITANCE = 4e-12
 MF_CHARGE_ENERGIES = ("30", "75")
 RESET_COLUMNS = ("time", "v(out)", "v(in)", "v(reset)", "v(xdut.amp_out)", "v(xdut.xcsa.mf_gate)")
@@ -37,6 +38,13 @@ SWITCH_CURRENT = ".xsw.msky130_fd_pr__nfet_g5v0d10v5[id]"
 RAMP_WINDOW = (0.8e-6, 0.2e-6)
 SETTLE_AFTER_RELEASE = 100e-9
 OFFSET_AFTER_RELEASE = 10e-6
+AFTER_ENERGY = 30
+AFTER_GAP_MAX = 12e-6
+AFTER_CURRENT = "@icharge_after[current]"
+RAMP_CURRENT = "@iramp[current]"
+WALK_CURRENT = "@iwalk[current]"
+WALK_ABOVE = 2.5
+WALK_FULL = 250
 PULSE_LENGTH = 6e-9
 AMPLITUDE_DELAY = 100e-9
 AMPLITUDE_TOLERANCE = 0.01
@@ -118,40 +126,81 @@ def linearity(folder, vdd):
     return figures
 
 
-def _reset_event(table, vdd, start):
-    time, reset = table["time"], table["v(reset)"]
-    rises, falls = measure.logic_edges(time, reset, vdd, start)
+def _reset_event(time, reset, vdd, start, stop=None):
+    """Edges of the one reset between start and stop, or None where no reset starts."""
+    rises, falls = measure.logic_edges(time, reset, vdd, start, stop)
+    if len(rises) == 0 and len(falls) == 0:
+        return None
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise MeasurementError(f"expected one complete reset, saw {len(rises)} rising and {len(falls)} falling edges")
     return rises[0], falls[0]
 
 
+def after_arrival(table):
+    """Arrival of the second event in the 250 MeV run, from its saved source current."""
+    time, current = table["time"], column(table, AFTER_CURRENT)
+    arrivals = measure.crossings(time, current, 0.01 * current.max(), rising=True)
+    if current.max() <= 0 or len(arrivals) == 0:
+        raise MeasurementError("the 250 MeV run holds no second event")
+    arrival = arrivals[0]
+    carried = measure.charge(time, current, max(time[0], arrival - 10e-9), min(time[-1], arrival + 20e-9))
+    if abs(carried / (AFTER_ENERGY * MEV_CHARGE) - 1) > 0.01:
+        raise MeasurementError(f"the second event carries {carried / MEV_CHARGE:.3g} MeV, not {AFTER_ENERGY}")
+    return arrival
+
+
 def reset(folder, vdd):
-    durations, figures, balances, tables, edges = [], {}, [], {}, {}
+    figures, tables, edges, missing = {}, {}, {}, []
     for energy in RESET_ENERGIES:
         table = read_table(_path(folder, f"reset_{energy}.txt"), RESET_COLUMNS)
-        rise, fall = _reset_event(table, vdd, CHARGE_START)
-        tables[energy], edges[energy] = table, (rise, fall)
-        durations.append(fall - rise)
-        figures[f"duration_{energy}_us"] = (fall - rise) * 1e6
-        figures[f"trigger_delay_{energy}_ns"] = (rise - CHARGE_START) * 1e9
-    figures["residual_pct"] = measure.reset_residual_pct([float(e) for e in RESET_ENERGIES], durations)
+        tables[energy] = table
+        arrival = after_arrival(table) if energy == "250" else None
+        event = _reset_event(table["time"], table["v(reset)"], vdd, CHARGE_START, arrival)
+        if event is None:
+            missing.append(energy)
+            figures[f"reset_missing_{energy}"] = 1
+            continue
+        edges[energy] = event
+        figures[f"duration_{energy}_us"] = (event[1] - event[0]) * 1e6
+        figures[f"trigger_delay_{energy}_ns"] = (event[0] - CHARGE_START) * 1e9
+    if "250" in missing:
+        raise MeasurementError("the 250 MeV event started no reset")
 
-    # feedback capacitance from the last, linear part of the 250 MeV ramp
+    # second event after the 250 MeV release
     table = tables["250"]
     time, out = table["time"], table["v(out)"]
     rise, fall = edges["250"]
+    gap = arrival - fall
+    if not OFFSET_AFTER_RELEASE < gap <= AFTER_GAP_MAX:
+        raise MeasurementError(f"the second event arrives {gap * 1e6:.3g} us after the 250 MeV release")
+    figures["after_250_gap_us"] = gap * 1e6
+    second = _reset_event(time, table["v(reset)"], vdd, arrival)
+    if second is None:
+        missing.append("30_after_250")
+        figures["reset_missing_30_after_250"] = 1
+    else:
+        figures["duration_30_after_250_us"] = (second[1] - second[0]) * 1e6
+        figures["trigger_delay_30_after_250_ns"] = (second[0] - arrival) * 1e9
+        if "30" in edges:
+            lone = edges["30"][1] - edges["30"][0]
+            figures["after_250_deviation_pct"] = 100 * ((second[1] - second[0]) / lone - 1)
+    figures["reset_missing_count"] = len(missing)
+    if not missing:
+        durations = [edges[energy][1] - edges[energy][0] for energy in RESET_ENERGIES]
+        figures["residual_pct"] = measure.reset_residual_pct([float(e) for e in RESET_ENERGIES], durations)
+
+    # feedback capacitance from the last, linear part of the 250 MeV ramp
     baseline = np.interp(CHARGE_START - 10e-9, time, out)
     sink_current = column(table, SWITCH_CURRENT) - LEAKAGE
     feedback = measure.ramp_capacitance(
         time, table["v(in)"] - out, sink_current, fall - RAMP_WINDOW[0], fall - RAMP_WINDOW[1])
     figures["feedback_pf"] = feedback * 1e12
 
-    for energy in RESET_ENERGIES:
+    balances = []
+    for energy in edges:
         table = tables[energy]
         time, out, node = table["time"], table["v(out)"], table["v(in)"]
-        rise, fall = edges[energy]
-        before, after = CHARGE_START - 10e-9, fall + SETTLE_AFTER_RELEASE
+        before, after = CHARGE_START - 10e-9, edges[energy][1] + SETTLE_AFTER_RELEASE
         stored = feedback * (np.interp(after, time, node - out) - np.interp(before, time, node - out))
         stored += DETECTOR_CAPACITANCE * (np.interp(after, time, node) - np.interp(before, time, node))
         drained = measure.charge(time, column(table, SWITCH_CURRENT), before, after)
@@ -160,19 +209,17 @@ def reset(folder, vdd):
         balances.append(abs(imbalance) * 1e15)
     figures["charge_balance_fc"] = max(balances)
 
-    # gate, offset and recovery after the largest event
+    # gate, offset and recovery after the largest event, ahead of the second event
     table = tables["250"]
     time, out = table["time"], table["v(out)"]
-    rise, fall = edges["250"]
     boot = table["v(xdut.xcsa.mf_gate)"] - table["v(xdut.amp_out)"]
     figures["gate_shift_mv"] = 1e3 * abs(
         np.interp(fall + SETTLE_AFTER_RELEASE, time, boot) - np.interp(CHARGE_START - 10e-9, time, boot))
-    if fall + OFFSET_AFTER_RELEASE > time[-1]:
-        raise MeasurementError("the 250 MeV run ends before the baseline offset is taken")
     figures["baseline_offset_mv"] = 1e3 * (np.interp(fall + OFFSET_AFTER_RELEASE, time, out) - baseline)
     linear_bottom = baseline - FULL_SCALE_MEV * MEV_CHARGE / feedback
-    back = measure.crossings(time, out, linear_bottom, rising=True)
-    if len(back) == 0 or out[-1] < linear_bottom:
+    alone = time < arrival
+    back = measure.crossings(time[alone], out[alone], linear_bottom, rising=True)
+    if len(back) == 0 or out[alone][-1] < linear_bottom:
         raise MeasurementError("out never came back into the linear range")
     figures["recovery_us"] = (back[-1] - CHARGE_START) * 1e6
 
@@ -288,6 +335,67 @@ def detector(folder, vdd):
         figures[f"step_{case}_mv"] = size * 1e3
     figures["overshoot_pct"] = max(figures[f"overshoot_{case}_pct"] for case in DETECTOR_STEPS)
     figures.update(_thresholds(folder, vdd))
+    figures.update(trigger_charge(folder, vdd))
+    return figures
+
+
+def _first_rise(time, reset, vdd, name):
+    """First rise of reset, which must be low until the charge arrives."""
+    rises, falls = measure.logic_edges(time, reset, vdd)
+    if reset[0] > measure.logic_level(vdd) or (len(rises) and rises[0] < TRIGGER_START):
+        raise MeasurementError(f"reset was high before the charge in {name}")
+    if len(rises) == 0 or (len(falls) and falls[0] < rises[0]):
+        raise MeasurementError(f"{name} holds no rise of reset")
+    return rises[0]
+
+
+def ramp_trigger(time, current, node, out, reset, vdd):
+    """Charge held on Cf and the detector, and charge delivered, when reset first rises on the ramp.
+
+    Cf is taken from the ramp's fast part, where Mf has had no time to drain.
+    """
+    rise = _first_rise(time, reset, vdd, "the ramp")
+    idle, calibrate = TRIGGER_START - 10e-9, TRIGGER_START + PULSE_LENGTH + AMPLITUDE_DELAY
+    if rise < calibrate:
+        raise MeasurementError("reset rose on the ramp's fast part")
+
+    def change(values, at):
+        return np.interp(at, time, values) - np.interp(idle, time, values)
+
+    across = node - out
+    fast = measure.charge(time, current, time[0], calibrate)
+    feedback = (fast - DETECTOR_CAPACITANCE * change(node, calibrate)) / change(across, calibrate)
+    if feedback <= 0:
+        raise MeasurementError("out did not fall on the ramp's fast part")
+    held = feedback * change(across, rise) + DETECTOR_CAPACITANCE * change(node, rise)
+    return held, measure.charge(time, current, time[0], rise), feedback
+
+
+def _event_delay(folder, name, vdd):
+    """Charge of the one event of a walk run and the delay from its arrival to the rise of reset."""
+    table = read_table(_path(folder, name), ("time", "v(reset)", WALK_CURRENT))
+    time = table["time"]
+    rise = _first_rise(time, table["v(reset)"], vdd, name)
+    carried = measure.charge(time, table[WALK_CURRENT], time[0], time[-1]) / MEV_CHARGE
+    return carried, rise - TRIGGER_START
+
+
+def trigger_charge(folder, vdd):
+    table = read_table(_path(folder, "trigger_ramp.txt"), ("time", "v(in)", "v(out)", "v(reset)", RAMP_CURRENT))
+    held, delivered, feedback = ramp_trigger(
+        table["time"], table[RAMP_CURRENT], table["v(in)"], table["v(out)"], table["v(reset)"], vdd)
+    trigger = held / MEV_CHARGE
+    figures = {"trigger_mev": trigger, "trigger_delivered_mev": delivered / MEV_CHARGE,
+               "trigger_feedback_pf": feedback * 1e12}
+
+    near, near_delay = _event_delay(folder, "walk_near.txt", vdd)
+    full, full_delay = _event_delay(folder, "walk_250.txt", vdd)
+    if abs(near - trigger - WALK_ABOVE) > 0.05 or abs(full / WALK_FULL - 1) > 0.005:
+        raise MeasurementError(f"the walk events carry {near:.4g} and {full:.4g} MeV, "
+                               f"not {trigger + WALK_ABOVE:.4g} and {WALK_FULL}")
+    figures["trigger_delay_near_ns"] = near_delay * 1e9
+    figures["trigger_delay_250_ns"] = full_delay * 1e9
+    figures["trigger_walk_ns"] = abs(near_delay - full_delay) * 1e9
     return figures
 
 

@@ -174,8 +174,86 @@ def detector_step(time, ring):
     return 2.0 + 10e-3 * np.where(time >= post.REFERENCE_STEP_AT, response, 0)
 
 
+def trigger_tables(folder, feedback=1e-12, drain=0.0, trigger=29.5, near_delay=30e-9, full_delay=25e-9, walk_error=0.0):
+    """An ideal channel on the detector bench's ramp and walk events, triggering at a held charge, or never."""
+    start, rate = post.TRIGGER_START, 2e6 * post.MEV_CHARGE
+    corners = start + np.array([0, 1e-9, 5e-9, 6e-9])
+    time = np.unique(np.concatenate((np.arange(0, 6.3e-6, 10e-9), corners)))
+    fast = 24 * post.MEV_CHARGE / 5e-9
+    current = np.interp(time, corners, [0, fast, fast, rate], left=0) * (time < 6.206e-6)
+    delivered = np.concatenate(([0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    held = delivered - drain * np.clip(time - corners[-1], 0, None)
+    shift = 1.8e-3 * np.clip(held / post.MEV_CHARGE, 0, 1)
+    node = 2.3912 + shift
+    out = node - 0.0456 - (held - post.DETECTOR_CAPACITANCE * shift) / feedback
+    if trigger is None:
+        reset, trigger = np.zeros_like(time), 36.0
+    else:
+        rise = np.interp(trigger * post.MEV_CHARGE, held[time > corners[-1]], time[time > corners[-1]])
+        reset = logic(time, rise - 5e-9, rise + 1e-6)
+    write_table(folder / "trigger_ramp.txt", {
+        "time": time, "v(in)": node, "v(out)": out, "v(reset)": reset, post.RAMP_CURRENT: current})
+    for name, energy, delay in (("walk_near", trigger + 2.5 + walk_error, near_delay), ("walk_250", 250, full_delay)):
+        event = start + np.array([0, 1e-9, 5e-9, 6e-9])
+        grid = np.unique(np.concatenate((np.arange(0, 0.45e-6, 0.5e-9), event)))
+        pulse = energy * post.MEV_CHARGE / 5e-9
+        write_table(folder / f"{name}.txt", {
+            "time": grid, "v(reset)": logic(grid, start + delay - 5e-9, 2e-6),
+            post.WALK_CURRENT: np.interp(grid, event, [0, pulse, pulse, 0], left=0, right=0)})
+
+
+def test_trigger_reads_the_held_charge_whatever_cf_and_the_drain(tmp_path):
+    for feedback, drain in ((1e-12, 0.0), (2e-12, 0.0), (1e-12, 7e-9)):
+        trigger_tables(tmp_path, feedback=feedback, drain=drain)
+        figures = post.trigger_charge(str(tmp_path), VDD)
+        assert figures["trigger_feedback_pf"] == pytest.approx(feedback * 1e12, rel=2e-3)
+        # the drain before the calibration point, 100 ns after the fast part, scales Cf up a little
+        calibrated = drain * 100e-9 * 29.5 / 24.2 / post.MEV_CHARGE
+        assert figures["trigger_mev"] == pytest.approx(29.5 + calibrated, abs=0.005)
+        drained = drain * (figures["trigger_delivered_mev"] - 24) / (2e6 * post.MEV_CHARGE)
+        assert figures["trigger_delivered_mev"] - figures["trigger_mev"] == pytest.approx(drained, abs=0.02)
+    assert figures["trigger_delivered_mev"] - figures["trigger_mev"] > 0.15
+
+
+def test_trigger_walk_is_the_difference_of_the_delays_in_either_order(tmp_path):
+    for near, full in ((40e-9, 28e-9), (28e-9, 40e-9)):
+        trigger_tables(tmp_path, near_delay=near, full_delay=full)
+        figures = post.trigger_charge(str(tmp_path), VDD)
+        assert figures["trigger_delay_near_ns"] == pytest.approx(near * 1e9, abs=0.01)
+        assert figures["trigger_delay_250_ns"] == pytest.approx(full * 1e9, abs=0.01)
+        assert figures["trigger_walk_ns"] == pytest.approx(12, abs=0.02)
+
+
+def test_trigger_fails_without_a_rise_on_a_stale_walk_energy_or_a_missing_table(tmp_path):
+    trigger_tables(tmp_path, walk_error=0.3)
+    with pytest.raises(MeasurementError):
+        post.trigger_charge(str(tmp_path), VDD)
+    trigger_tables(tmp_path, trigger=None)
+    with pytest.raises(MeasurementError):
+        post.trigger_charge(str(tmp_path), VDD)
+    trigger_tables(tmp_path)
+    ramp = read_table(tmp_path / "trigger_ramp.txt")
+    arrays = [ramp[name] for name in ("time", post.RAMP_CURRENT, "v(in)", "v(out)")]
+    assert post.ramp_trigger(*arrays, ramp["v(reset)"], VDD)[0] / post.MEV_CHARGE == pytest.approx(29.5, abs=0.005)
+    with pytest.raises(MeasurementError):
+        post.ramp_trigger(*arrays, logic(ramp["time"], post.TRIGGER_START + 3e-9, 2e-6), VDD)
+    write_table(tmp_path / "trigger_ramp.txt", {**ramp, "v(reset)": VDD - ramp["v(reset)"]})
+    with pytest.raises(MeasurementError):
+        post.trigger_charge(str(tmp_path), VDD)
+    trigger_tables(tmp_path)
+    del ramp[post.RAMP_CURRENT]
+    write_table(tmp_path / "trigger_ramp.txt", ramp)
+    with pytest.raises(MeasurementError):
+        post.trigger_charge(str(tmp_path), VDD)
+    trigger_tables(tmp_path)
+    (tmp_path / "walk_250.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.trigger_charge(str(tmp_path), VDD)
+
+
 def test_detector_takes_the_worse_loop_in_either_order(tmp_path):
     probe_tables(tmp_path)
+    trigger_tables(tmp_path)
     time = np.linspace(0, 12e-6, 12001)
     for first, second in ((400e-9, 2e-6), (2e-6, 400e-9)):
         write_table(tmp_path / "detector_vbl.txt", {"time": time, "v(xdet.top)": detector_step(time, first)})
@@ -189,27 +267,63 @@ def test_detector_takes_the_worse_loop_in_either_order(tmp_path):
         post.detector(str(tmp_path), VDD)
 
 
-def reset_tables(folder, feedback=1e-12, extra_fc=0.0, gate_shift=0.0, left=35e-15):
-    time = np.arange(0, 24e-6 + 1e-9, 2e-9)
-    sink, rise = 1.2e-6, post.CHARGE_START + 30e-9
+def ideal_event(time, start, energy, left, sink=1.2e-6, delay=30e-9):
+    """Charge on the input, drain flag and reset edges of one event of an ideal channel."""
+    event = energy * post.MEV_CHARGE
+    rise = start + delay
+    duration = (event + post.LEAKAGE * delay - left) / (sink - post.LEAKAGE)
+    fall = rise + duration
+    stored = (time > start) * (event + post.LEAKAGE * (time - start)) - sink * np.clip(time - rise, 0, duration)
+    stored[time > fall] = left + post.LEAKAGE * (time[time > fall] - fall)
+    return stored, (time >= rise) & (time <= fall), rise, fall
+
+
+def logic(time, rise, fall, edge=10e-9):
+    """Reset high from rise to fall with linear edges, crossing half the supply at rise + 5 ns and fall - 5 ns."""
+    return VDD * np.clip((time - rise) / edge, 0, 1) * np.clip((fall - time) / edge, 0, 1)
+
+
+def reset_tables(folder, feedback=1e-12, extra_fc=0.0, gate_shift=0.0, left=35e-15, missing=(), after_missing=False,
+                 after_gap=10.2e-6, after_sink=1.2e-6, endless=None, twice=None, early=None, after_column=True):
+    sink = 1.2e-6
     for energy in post.RESET_ENERGIES:
-        event = float(energy) * post.MEV_CHARGE
-        duration = (event + post.LEAKAGE * (rise - post.CHARGE_START) - left) / (sink - post.LEAKAGE)
-        fall = rise + duration
-        after = time > post.CHARGE_START
-        draining = (time >= rise) & (time <= fall)
-        stored = after * (event + post.LEAKAGE * (time - post.CHARGE_START)) - sink * np.clip(time - rise, 0, duration)
-        stored[time > fall] = left + post.LEAKAGE * (time[time > fall] - fall)
-        out = 2.25 - stored / feedback
+        time = np.arange(0, 24e-6 + 1e-9, 2e-9)
+        if energy in missing:
+            stored = (time > post.CHARGE_START) * (float(energy) * post.MEV_CHARGE + post.LEAKAGE * (time - post.CHARGE_START))
+            draining, reset = np.zeros_like(time, dtype=bool), np.zeros_like(time)
+        else:
+            stored, draining, rise, fall = ideal_event(time, post.CHARGE_START, float(energy), left, sink)
+            reset = logic(time, -1e-6 if energy == early else rise, time[-1] + 1e-6 if energy == endless else fall)
+            if energy == twice:
+                reset = np.maximum(reset, logic(time, fall + 1e-6, fall + 1.2e-6))
         switch = np.where(draining, sink, 1e-15 * time / time[-1])
+        columns = {}
         if energy == "250":
-            switch = switch + draining * extra_fc * 1e-15 / duration
+            switch = switch + draining * extra_fc * 1e-15 / (fall - rise)
+            arrival = fall + after_gap
+            corners = arrival + np.array([0, 1e-9, 5e-9, 6e-9])
+            grid = np.unique(np.concatenate((time, corners)))
+            stored, draining = np.interp(grid, time, stored), np.interp(grid, time, draining) > 0.5
+            reset, switch, time = np.interp(grid, time, reset), np.interp(grid, time, switch), grid
+            pulse = 30 * post.MEV_CHARGE / 5e-9
+            columns[post.AFTER_CURRENT] = np.interp(time, corners, [0, pulse, pulse, 0], left=0, right=0)
+            if not after_missing:
+                second, second_draining, second_rise, second_fall = ideal_event(time, arrival, 30, left, after_sink)
+                stored = stored + second - (left + post.LEAKAGE * (time - fall)) * (time > arrival)
+                reset = np.maximum(reset, logic(time, second_rise, second_fall))
+                switch = np.where(second_draining, after_sink, switch)
+            else:
+                stored = stored + (time > arrival) * 30 * post.MEV_CHARGE
+            if not after_column:
+                del columns[post.AFTER_CURRENT]
+        out = 2.25 - stored / feedback
         amp_out = 2.8 + 1.1 * (out - 2.25)
+        shift = gate_shift * (time > fall + 50e-9) if energy not in missing else 0.0
         write_table(folder / f"reset_{energy}.txt", {
-            "time": time, "v(out)": out, "v(in)": np.full_like(time, 2.3), "v(reset)": VDD * draining,
-            "v(xdut.amp_out)": amp_out, "v(xdut.xcsa.mf_gate)": amp_out - 0.05 + gate_shift * (time > fall + 50e-9),
-            "@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]": 3e-9 + 1e-9 * after,
-            "@m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]": switch,
+            "time": time, "v(out)": out, "v(in)": np.full_like(time, 2.3), "v(reset)": reset,
+            "v(xdut.amp_out)": amp_out, "v(xdut.xcsa.mf_gate)": amp_out - 0.05 + shift,
+            "@m.xdut.xcsa.xmf.msky130_fd_pr__nfet_05v0_nvt[id]": 3e-9 + 1e-9 * (time > post.CHARGE_START),
+            "@m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]": switch, **columns,
         })
 
 
@@ -221,6 +335,7 @@ def test_reset_balances_an_ideal_channel_and_finds_a_planted_path(tmp_path):
         assert figures["feedback_pf"] == pytest.approx(feedback * 1e12, rel=1e-3)
         assert figures["charge_balance_fc"] < 2.5
         assert figures["residual_pct"] < 0.01
+        assert figures["reset_missing_count"] == 0
         left = 35e-15 + post.LEAKAGE * post.OFFSET_AFTER_RELEASE
         assert figures["baseline_offset_mv"] == pytest.approx(-left / feedback * 1e3, abs=2.5 * 1e-12 / feedback)
     clean = post.reset(str(tmp_path), VDD)
@@ -231,13 +346,66 @@ def test_reset_balances_an_ideal_channel_and_finds_a_planted_path(tmp_path):
     assert figures["gate_shift_mv"] == pytest.approx(5, rel=1e-3)
 
 
-def test_reset_recovery_counts_to_the_linear_range(tmp_path):
+def test_reset_recovery_counts_to_the_linear_range_of_the_250_mev_event_alone(tmp_path):
     reset_tables(tmp_path)
     figures = post.reset(str(tmp_path), VDD)
     rise = post.CHARGE_START + 30e-9
     event = 250 * post.MEV_CHARGE + post.LEAKAGE * 30e-9
     expected = rise + (event - 25 * post.MEV_CHARGE) / (1.2e-6 - post.LEAKAGE) - post.CHARGE_START
     assert figures["recovery_us"] == pytest.approx(expected * 1e6, rel=2e-3)
+
+
+def test_reset_times_the_30_mev_event_after_the_250_mev_release(tmp_path):
+    time = np.arange(0, 24e-6, 2e-9)
+    _, _, rise, fall = ideal_event(time, post.CHARGE_START, 30, 35e-15)
+    lone = fall - rise - 10e-9
+    for stretch in (1.01, 1 / 1.01):
+        reset_tables(tmp_path, after_sink=1.2e-6 / stretch)
+        figures = post.reset(str(tmp_path), VDD)
+        _, _, second_rise, second_fall = ideal_event(time, post.CHARGE_START, 30, 35e-15, 1.2e-6 / stretch)
+        after = second_fall - second_rise - 10e-9
+        assert figures["duration_30_us"] == pytest.approx(lone * 1e6, rel=1e-4)
+        assert figures["duration_30_after_250_us"] == pytest.approx(after * 1e6, rel=1e-4)
+        assert figures["after_250_deviation_pct"] == pytest.approx(100 * (after / lone - 1), abs=0.01)
+        assert abs(figures["after_250_deviation_pct"]) > 0.9
+        assert figures["trigger_delay_30_after_250_ns"] == pytest.approx(35, abs=0.1)
+        assert figures["after_250_gap_us"] == pytest.approx(10.205, abs=1e-3)
+
+
+def test_reset_without_a_30_mev_reset_prints_the_rest_and_no_residual(tmp_path):
+    reset_tables(tmp_path)
+    clean = post.reset(str(tmp_path), VDD)
+    reset_tables(tmp_path, missing=("30",))
+    figures = post.reset(str(tmp_path), VDD)
+    assert figures["reset_missing_30"] == 1 and figures["reset_missing_count"] == 1
+    for name in ("residual_pct", "duration_30_us", "trigger_delay_30_ns", "charge_balance_30_fc", "after_250_deviation_pct"):
+        assert name not in figures
+    for name in ("duration_75_us", "trigger_delay_250_ns", "feedback_pf", "charge_balance_75_fc", "gate_shift_mv",
+                 "baseline_offset_mv", "recovery_us", "duration_30_after_250_us"):
+        assert figures[name] == pytest.approx(clean[name], rel=1e-6)
+    assert figures["charge_balance_fc"] == max(abs(figures[f"charge_balance_{e}_fc"]) for e in ("75", "125", "190", "250"))
+    reset_tables(tmp_path, missing=("30",), after_missing=True)
+    figures = post.reset(str(tmp_path), VDD)
+    assert figures["reset_missing_count"] == 2 and figures["reset_missing_30_after_250"] == 1
+    assert "duration_30_after_250_us" not in figures
+    assert figures["recovery_us"] == pytest.approx(clean["recovery_us"], rel=1e-6)
+
+
+@pytest.mark.parametrize("fault", [
+    {"endless": "75"}, {"twice": "125"}, {"early": "190"}, {"missing": ("250",)}, {"after_column": False},
+    {"after_gap": 9e-6}, {"after_gap": 12.5e-6},
+])
+def test_reset_fails_on_an_endless_double_or_absent_reset_and_a_misplaced_second_event(tmp_path, fault):
+    reset_tables(tmp_path, **fault)
+    with pytest.raises(MeasurementError):
+        post.reset(str(tmp_path), VDD)
+
+
+def test_reset_fails_on_a_missing_run(tmp_path):
+    reset_tables(tmp_path)
+    (tmp_path / "reset_190.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.reset(str(tmp_path), VDD)
 
 
 def test_mf_charge_integrates_to_the_trigger_and_refuses_an_unsaved_current(tmp_path):
@@ -262,6 +430,7 @@ def test_detector_thresholds_and_delays_of_a_known_probe(tmp_path):
     time = np.linspace(0, 12e-6, 12001)
     write_table(tmp_path / "detector_vbl.txt", {"time": time, "v(xdet.top)": detector_step(time, 1e-6)})
     write_table(tmp_path / "detector_vref.txt", {"time": time, "v(xdet.v0)": detector_step(time, 1e-6)})
+    trigger_tables(tmp_path)
     for delay, offset in ((12e-9, 35e-3), (24e-9, 20e-3)):
         probe_tables(tmp_path, release_delay=delay, release_offset=offset)
         figures = post.detector(str(tmp_path), VDD)
