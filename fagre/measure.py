@@ -169,6 +169,28 @@ def rising_step(time, value, at):
     return size, max(0.0, (value[time >= at].max() - value[-1]) / size)
 
 
+def follow_time(time, follower, target, at):
+    """Time constant with which follower closes its gap to a target stepped at at.
+
+    The gap is taken 10 us after the step, past any coupled jump, and the time is
+    that for it to fall to 1/e of that.
+    """
+    time, follower = _arrays(time, follower)
+    time, target = _arrays(time, target)
+    start = at + 10e-6
+    if not (time[0] < at and start < time[-1]):
+        raise MeasurementError("the step lies outside the waveform")
+    gap = target - follower
+    first = np.interp(start, time, gap)
+    if abs(first) <= 0 or abs(gap[-1]) >= abs(first):
+        raise MeasurementError("the follower never closed its gap to the target")
+    inside = time >= start
+    below = np.nonzero(np.abs(gap[inside]) <= abs(first) / np.e)[0]
+    if len(below) == 0:
+        raise MeasurementError("the follower's gap never fell to 1/e within the waveform")
+    return time[inside][below[0]] - start
+
+
 def charge(time, current, start, stop):
     """Charge that a saved device current carries from start to stop."""
     time, current = _arrays(time, current)

@@ -23,8 +23,8 @@ LINEARITY_ENERGIES = ("0.5", "1", "2.5", "5", "10", "15", "20", "25")
 RESET_ENERGIES = ("30", "75", "125", "190", "250")
 CHANNEL_EVENTS = ((2e-6, 5), (6e-6, 100), (20e-6, 5), (26e-6, 250), (48e-6, 5))
 REFERENCE_STEP_AT = 5e-6
-DETECTOR_STEPS = ("vbl", "vref")
-RELEASE_RATES = ("slow", "fast")
+DETECTOR_STEPS = {"reference": "v(xdut.xdetector.v0)", "string": "v(xdut.xdetector.foot)"}
+RESTORE_COLUMNS = ("time", "v(xdut.div)", "v(xdut.xdetector.level)", "v(reset)")
 TAIL_ENERGIES = ("5", "25")
 TAIL_START = 5e-6
 RETURN_TOLERANCE = 0.01
@@ -325,16 +325,23 @@ def sink(folder, vdd):
 
 def detector(folder, vdd):
     figures = {}
-    for case in DETECTOR_STEPS:
-        table = read_table(_path(folder, f"detector_{case}.txt"), ("time",))
-        responses = [name for name in table if name != "time"]
-        if len(responses) != 1:
-            raise MeasurementError(f"detector_{case}.txt must hold time and one response")
-        size, overshoot = measure.rising_step(table["time"], table[responses[0]], REFERENCE_STEP_AT)
+    for case, column_name in DETECTOR_STEPS.items():
+        table = read_table(_path(folder, f"detector_{case}.txt"), ("time", column_name))
+        size, overshoot = measure.rising_step(table["time"], table[column_name], REFERENCE_STEP_AT)
         figures[f"overshoot_{case}_pct"] = 100 * overshoot
         figures[f"step_{case}_mv"] = size * 1e3
-    figures["overshoot_pct"] = max(figures[f"overshoot_{case}_pct"] for case in DETECTOR_STEPS)
-    figures.update(_thresholds(folder, vdd))
+
+    # the divided node follows the string's top through the restore
+    table = read_table(_path(folder, "detector_restore.txt"), RESTORE_COLUMNS)
+    time, node, level = table["time"], table["v(xdut.div)"], table["v(xdut.xdetector.level)"]
+    if table["v(reset)"].max() > measure.logic_level(vdd):
+        raise MeasurementError("reset rose while the restore was stepped, so the restore was cut")
+    size, overshoot = measure.rising_step(time, node, REFERENCE_STEP_AT)
+    figures["overshoot_restore_pct"] = 100 * overshoot
+    figures["step_restore_mv"] = size * 1e3
+    figures["restore_ms"] = measure.follow_time(time, node, level, REFERENCE_STEP_AT) * 1e3
+
+    figures["overshoot_pct"] = max(figures[f"overshoot_{case}_pct"] for case in (*DETECTOR_STEPS, "restore"))
     figures.update(trigger_charge(folder, vdd))
     return figures
 
@@ -396,48 +403,6 @@ def trigger_charge(folder, vdd):
     figures["trigger_delay_near_ns"] = near_delay * 1e9
     figures["trigger_delay_250_ns"] = full_delay * 1e9
     figures["trigger_walk_ns"] = abs(near_delay - full_delay) * 1e9
-    return figures
-
-
-def _probe(folder, name):
-    return read_table(_path(folder, name), ("time", "v(probe_out)", "v(probe_reset)", "v(probe_vbl)"))
-
-
-def _thresholds(folder, vdd):
-    """Trigger and release levels of the driven detector, with their delays."""
-    figures = {}
-    ramp = _probe(folder, "probe_ramp.txt")
-    rises, _ = measure.logic_edges(ramp["time"], ramp["v(probe_reset)"], vdd)
-    if len(rises) == 0:
-        raise MeasurementError("the detector probe never triggered on the ramp")
-    trigger = np.interp(rises[0], ramp["time"], ramp["v(probe_out)"])
-    figures["trigger_offset_v"] = ramp["v(probe_vbl)"][0] - trigger
-    delays = {}
-    for case in ("small", "full"):
-        probe = _probe(folder, f"probe_{case}.txt")
-        crossing = measure.crossings(probe["time"], probe["v(probe_out)"], trigger, rising=False)
-        rises, _ = measure.logic_edges(probe["time"], probe["v(probe_reset)"], vdd)
-        if len(crossing) == 0 or len(rises) == 0:
-            raise MeasurementError(f"the detector probe did not trigger at {case} overdrive")
-        delays[case] = (rises[0] - crossing[0]) * 1e9
-    figures["detector_delay_small_ns"] = delays["small"]
-    figures["detector_delay_full_ns"] = delays["full"]
-    figures["detector_delay_spread_ns"] = abs(delays["small"] - delays["full"])
-
-    climb = _probe(folder, "probe_release.txt")
-    _, falls = measure.logic_edges(climb["time"], climb["v(probe_reset)"], vdd)
-    if len(falls) == 0:
-        raise MeasurementError("the detector probe never released on the slow climb")
-    release = np.interp(falls[-1], climb["time"], climb["v(probe_out)"])
-    figures["release_offset_mv"] = 1e3 * (climb["v(probe_vbl)"][0] - release)
-    for case in RELEASE_RATES:
-        probe = _probe(folder, f"probe_climb_{case}.txt")
-        crossing = measure.crossings(probe["time"], probe["v(probe_out)"], release, rising=True)
-        _, falls = measure.logic_edges(probe["time"], probe["v(probe_reset)"], vdd)
-        if len(crossing) == 0 or len(falls) == 0:
-            raise MeasurementError(f"the detector probe did not release on the {case} climb")
-        figures[f"release_delay_{case}_ns"] = (falls[-1] - crossing[-1]) * 1e9
-    figures["release_delay_ns"] = max(figures[f"release_delay_{case}_ns"] for case in RELEASE_RATES)
     return figures
 
 

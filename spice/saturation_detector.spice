@@ -121,7 +121,7 @@ xrf2 tf1 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against the pair's kick
 
 * divided node, one MIM unit in the core from out onto a MOS gate
-xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20.2 l=20 nf=1 ad=5.86 as=5.86 pd=40.98 ps=40.98 $ strong inversion at 1.4 to 1.7 v, flat over the corners
+xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.3 l=20 nf=1 ad=5.6 as=5.6 pd=39.18 ps=39.18 $ strong inversion at 1.4 to 1.7 v, flat over the corners
 
 * restore from level, 3 to 8 ms
 * The wells sit on level, so the only junction on div idles at zero bias and no leakage
@@ -188,21 +188,17 @@ xmforce set_b force vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 
 xmpre level por_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch, in the stack's well
 
 * trigger preamplifier
-xmt3 t3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 ua tail
-xmi3a pa div t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, its offset counts once per divider ratio
-xmi3b pb vtrig t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi3a
-xrpa01 pa rpa01 vss sky130_fd_pr__res_high_po w=1 l=60 $ six units, 0.9 v and a gain near 25
+xmt3 t3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 ua tail
+xmi3a pa div t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ large pair, its offset counts once per divider ratio
+xmi3b pb vtrig t3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xmi3a
+xrpa01 pa rpa01 vss sky130_fd_pr__res_high_po w=1 l=60 $ four units, 0.9 v and a gain near 20
 xrpa02 rpa01 rpa02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrpa03 rpa02 rpa03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrpa04 rpa03 rpa04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrpa05 rpa04 rpa05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrpa06 rpa05 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpa04 rpa03 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrpb01 pb rpb01 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rpa
 xrpb02 rpb01 rpb02 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrpb03 rpb02 rpb03 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrpb04 rpb03 rpb04 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrpb05 rpb04 rpb05 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xrpb06 rpb05 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xrpb04 rpb03 vss vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 * The clamp keeps the idle side from swinging far, so a small overdrive has less to undo.
 xmca pa pa pb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 xmcb pb pb pa vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
@@ -467,13 +463,9 @@ cw_rb27 rb27 vss 2f
 cw_rpa01 rpa01 vss 2f
 cw_rpa02 rpa02 vss 2f
 cw_rpa03 rpa03 vss 2f
-cw_rpa04 rpa04 vss 2f
-cw_rpa05 rpa05 vss 2f
 cw_rpb01 rpb01 vss 2f
 cw_rpb02 rpb02 vss 2f
 cw_rpb03 rpb03 vss 2f
-cw_rpb04 rpb04 vss 2f
-cw_rpb05 rpb05 vss 2f
 cw_rs1 rs1 vss 2f
 cw_rs2 rs2 vss 2f
 cw_rs3 rs3 vss 2f
