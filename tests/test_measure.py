@@ -171,3 +171,15 @@ def test_ramp_capacitance_of_a_known_discharge():
         assert measure.ramp_capacitance(time, voltage, current, 0.5e-6, 1.5e-6) == pytest.approx(capacitance, rel=2e-3)
     with pytest.raises(MeasurementError):
         measure.ramp_capacitance(time, 1.5 + 1.2e6 * time, current, 0.5e-6, 1.5e-6)
+
+
+def test_follow_time_of_a_known_exponential():
+    time = np.linspace(0, 20e-3, 20001)
+    target = np.where(time >= 1e-3, 1.0, 0.0)
+    for tau in (1e-3, 3e-3):
+        follower = target * (1 - np.exp(-np.clip(time - 1e-3, 0, None) / tau))
+        assert measure.follow_time(time, follower, target, 1e-3) == pytest.approx(tau, rel=0.02)
+    with pytest.raises(MeasurementError):
+        measure.follow_time(time, np.zeros_like(time), target, 1e-3)
+    with pytest.raises(MeasurementError):
+        measure.follow_time(time, follower, target, 30e-3)

@@ -146,26 +146,14 @@ def test_tail_takes_the_worse_undershoot_in_either_order(tmp_path):
         post.tail(str(tmp_path), VDD)
 
 
-def probe_tables(folder, release_delay=12e-9, release_offset=35e-3):
-    probe = np.arange(0, 20e-6, 5e-9)
-    ramp = np.where(probe < 2e-6, 2.3, 2.3 - 2.1 * (probe - 2e-6) / 16e-6)
-    trigger = 2.3 - 1.28
-    write_table(folder / "probe_ramp.txt", {
-        "time": probe, "v(probe_out)": ramp, "v(probe_reset)": VDD * (ramp < trigger), "v(probe_vbl)": np.full_like(probe, 2.3)})
-    for case, low, delay in (("small", trigger - 0.1, 15e-9), ("full", 0.45, 6e-9)):
-        step = np.arange(0, 2.5e-6, 0.2e-9)
-        driven = np.where(step < 1e-6, 2.3, low)
-        write_table(folder / f"probe_{case}.txt", {
-            "time": step, "v(probe_out)": driven, "v(probe_reset)": VDD * (step > 1e-6 + delay), "v(probe_vbl)": np.full_like(step, 2.3)})
-    level = 2.3 - release_offset
-    for case, start, rate, step, delay in (("release", 2.15, 0.01e6, 10e-9, 0), ("climb_slow", 1.3, 0.96e6, 0.2e-9, release_delay),
-                                           ("climb_fast", 1.3, 1.57e6, 0.2e-9, 0.8 * release_delay)):
-        time = np.arange(0, 26e-6 if case == "release" else 6e-6, step)
-        climb = np.where(time < 4e-6, start, np.minimum(start + rate * (time - 4e-6), 2.35))
-        released = time > 4e-6 + (level - start) / rate + delay
-        write_table(folder / f"probe_{case}.txt", {
-            "time": time, "v(probe_out)": climb, "v(probe_reset)": VDD * ((time > 1e-6) & ~released),
-            "v(probe_vbl)": np.full_like(time, 2.3)})
+def restore_table(folder, tau=4e-3, reset_high=False):
+    time = np.linspace(0, 25e-3, 25001)
+    level = 1.46 + 24e-3 * (time >= post.REFERENCE_STEP_AT)
+    since = np.clip(time - post.REFERENCE_STEP_AT, 0, None)
+    node = 1.46 + 24e-3 * (time >= post.REFERENCE_STEP_AT) * (1 - 0.96 * np.exp(-since / tau))
+    reset = np.where(reset_high & (time > 1e-3), VDD, 0.0)
+    write_table(folder / "detector_restore.txt", {
+        "time": time, "v(xdut.div)": node, "v(xdut.xdetector.level)": level, "v(reset)": reset})
 
 
 def detector_step(time, ring):
@@ -252,17 +240,18 @@ def test_trigger_fails_without_a_rise_on_a_stale_walk_energy_or_a_missing_table(
 
 
 def test_detector_takes_the_worse_loop_in_either_order(tmp_path):
-    probe_tables(tmp_path)
+    restore_table(tmp_path)
     trigger_tables(tmp_path)
     time = np.linspace(0, 12e-6, 12001)
     for first, second in ((400e-9, 2e-6), (2e-6, 400e-9)):
-        write_table(tmp_path / "detector_vbl.txt", {"time": time, "v(xdet.top)": detector_step(time, first)})
-        write_table(tmp_path / "detector_vref.txt", {"time": time, "v(xdet.v0)": detector_step(time, second)})
+        write_table(tmp_path / "detector_reference.txt", {"time": time, "v(xdut.xdetector.v0)": detector_step(time, first)})
+        write_table(tmp_path / "detector_string.txt", {"time": time, "v(xdut.xdetector.foot)": detector_step(time, second)})
         figures = post.detector(str(tmp_path), VDD)
-        assert figures["overshoot_pct"] == max(figures["overshoot_vbl_pct"], figures["overshoot_vref_pct"])
-        assert figures["overshoot_pct"] > 2 * min(figures["overshoot_vbl_pct"], figures["overshoot_vref_pct"])
-        assert figures["step_vbl_mv"] == pytest.approx(10, rel=1e-3)
-    write_table(tmp_path / "detector_vref.txt", {"time": time, "v(a)": detector_step(time, 1e-6), "v(b)": detector_step(time, 1e-6)})
+        loops = (figures["overshoot_reference_pct"], figures["overshoot_string_pct"])
+        assert figures["overshoot_pct"] == max(loops)
+        assert figures["overshoot_pct"] > 2 * min(loops)
+        assert figures["step_reference_mv"] == pytest.approx(10, rel=1e-3)
+    write_table(tmp_path / "detector_string.txt", {"time": time, "v(a)": detector_step(time, 1e-6)})
     with pytest.raises(MeasurementError):
         post.detector(str(tmp_path), VDD)
 
@@ -426,20 +415,20 @@ def test_mf_charge_integrates_to_the_trigger_and_refuses_an_unsaved_current(tmp_
         post.mf_charge(str(tmp_path), VDD)
 
 
-def test_detector_thresholds_and_delays_of_a_known_probe(tmp_path):
+def test_detector_restore_of_a_known_time_constant(tmp_path):
     time = np.linspace(0, 12e-6, 12001)
-    write_table(tmp_path / "detector_vbl.txt", {"time": time, "v(xdet.top)": detector_step(time, 1e-6)})
-    write_table(tmp_path / "detector_vref.txt", {"time": time, "v(xdet.v0)": detector_step(time, 1e-6)})
+    write_table(tmp_path / "detector_reference.txt", {"time": time, "v(xdut.xdetector.v0)": detector_step(time, 1e-6)})
+    write_table(tmp_path / "detector_string.txt", {"time": time, "v(xdut.xdetector.foot)": detector_step(time, 1e-6)})
     trigger_tables(tmp_path)
-    for delay, offset in ((12e-9, 35e-3), (24e-9, 20e-3)):
-        probe_tables(tmp_path, release_delay=delay, release_offset=offset)
+    for tau in (2e-3, 4e-3):
+        restore_table(tmp_path, tau=tau)
         figures = post.detector(str(tmp_path), VDD)
-        assert figures["trigger_offset_v"] == pytest.approx(1.28, abs=2e-3)
-        assert figures["detector_delay_small_ns"] == pytest.approx(15, abs=0.5)
-        assert figures["detector_delay_full_ns"] == pytest.approx(6, abs=0.5)
-        assert figures["release_offset_mv"] == pytest.approx(offset * 1e3, abs=0.2)
-        assert figures["release_delay_slow_ns"] == pytest.approx(delay * 1e9, abs=0.5)
-        assert figures["release_delay_ns"] == figures["release_delay_slow_ns"]
-    (tmp_path / "probe_climb_fast.txt").unlink()
+        assert figures["restore_ms"] == pytest.approx(tau * 1e3, rel=0.02)
+        assert figures["overshoot_restore_pct"] == 0
+        assert figures["step_restore_mv"] == pytest.approx(24, rel=0.02)
+    restore_table(tmp_path, reset_high=True)
+    with pytest.raises(MeasurementError):
+        post.detector(str(tmp_path), VDD)
+    (tmp_path / "detector_restore.txt").unlink()
     with pytest.raises(MeasurementError):
         post.detector(str(tmp_path), VDD)
