@@ -42,7 +42,7 @@ Block diagram
      - File
    * - csa
      - folded cascode with a 1000/0.5 um PMOS input device at 200 uA; Cf as
-       four 11 um MIM units; Mf, a weak-inversion native device whose gate is
+       four 11 um MIM units and the trigger divider's fifth unit (port div); Mf, a weak-inversion native device whose gate is
        bootstrapped from amp_out through eight MIM units and restored from a
        replica; a damping branch in the restoring path; the opening switches;
        the baseline replica vbl
@@ -54,8 +54,10 @@ Block diagram
      - native source follower at 300 uA driving the 2 pF ADC input
      - spice/follower.spice
    * - saturation_detector
-     - trigger comparator 1.28 V below vbl on a resistor string, release
-       comparator 36 mV below vbl, set/reset latch
+     - trigger on div (a MIM unit in Cf's row from out onto a MOS capacitor)
+       against a vref-regulated resistor string, with a 3 to 6 ms restore cut
+       during a reset, power-on timers and a preamplified PMOS comparator;
+       release comparator 36 mV below vbl; set/reset latch
      - spice/saturation_detector.spice
    * - reset_sink
      - two-stage Miller op-amp holding vref across a 500 kOhm res_high_po,
@@ -126,7 +128,7 @@ Energy reconstruction
 ---------------------
 
 The digitizer is taken as 14 bits at 100 MHz over 0 to 3 V. A linear pulse
-(up to about 29 MeV at tt) is read by moving-window deconvolution of the
+(up to about 27 MeV at tt) is read by moving-window deconvolution of the
 measured return: the return of a 5 MeV pulse on the extracted core, fitted by
 six decaying modes from its peak, is inverted sample by sample, and the
 deconvolved steps are read after a 1.5 us window averaged over 1 us. The
@@ -142,9 +144,9 @@ crossing and averaged (the method of the TRACE front end, "Performance of The
 New Integrated Front-End Electronics of the TRACE Array", section 2.7). The
 slope is calibrated per channel from many events, and the tip depth is turned
 into energy by a straight line through calibration lines. Near the trigger
-(30 to 34 MeV) the crossing lies where the front edge flattens, so the
-extrapolation there reads up to 0.29% low in the model and its line is wider;
-from 50 MeV on, the reconstruction is linear to 0.0012% in the model.
+(28 to 32 MeV) the crossing lies where the front edge flattens, so the
+extrapolation there reads up to 0.27% low in the model and its line is wider;
+from 50 MeV on, the reconstruction is linear to 0.014% in the model.
 
 The absolute reset current is calibrated per channel from the reset-line fit,
 because the sink current is untrimmed (1.11 uA at slow_cold, 1.20 uA at tt and
@@ -157,11 +159,12 @@ Each figure names its source: ext (the csa cell extracted from its layout, the
 other blocks as schematics), model (the Python model with its parameters from
 block simulations at the same corner and sample) or sch (all schematic). Every
 row comes from the ``signoff run`` of signoff/fagre.toml that ``.ci/run`` made
-on a clean clone of the revision before this text (CI wall time 674 s on
-8 cores), which differs from it only in this file and the README. The model's
-parameters and per-line figures below come from ``signoff sim
-signoff/fagre.toml model --corner tt,slow_cold,fast_hot --samples 10``, which
-runs the same decks with the same seeds and gave the same row figures. The
+on a clean clone of the revision before this text (CI wall time 576 s on
+8 cores, SIGNOFF PASS for both configurations), which differs from it only in
+the documents, records and plots under doc/, the README and the wording of
+one reason in signoff/pending. The model's
+parameters and per-line figures below come from the model testbench's output
+in the same run. The
 samples column gives the range over the 10 mismatch samples at tt.
 
 .. list-table::
@@ -177,74 +180,74 @@ samples column gives the range over the 10 mismatch samples at tt.
      - Status
    * - ENC, 4 pF, 1 us CR-RC
      - 300 e-
-     - 274.6 e-
-     - 276.3 e-
+     - 274.7 e-
+     - 276.4 e-
      - 277.9 e-
-     - 270.7 to 284.2 e-
+     - 273.0 to 282.8 e-
      - ext
      - met
    * - ENC stretch
      - 250 e-
-     - 274.6 e-
-     - 276.3 e-
+     - 274.7 e-
+     - 276.4 e-
      - 277.9 e-
      -
      - ext
      - missed (stretch)
    * - rise time, 5 MeV, 4 pF
      - 20 ns
-     - 8.64 ns
-     - 8.26 ns
-     - 9.35 ns
-     - 8.37 to 8.80 ns
+     - 8.60 ns
+     - 8.21 ns
+     - 9.31 ns
+     - 8.35 to 8.75 ns
      - ext
      - met
    * - overshoot, 2 to 10 pF
      - 10%
-     - 2.38%
-     - 2.51%
-     - 1.98%
-     - 0.28 to 2.81%
+     - 2.60%
+     - 2.73%
+     - 2.17%
+     - 0.30 to 2.94%
      - ext
      - met
    * - INL, 0.5 to 25 MeV
      - 0.3% of full scale
-     - 0.028%
-     - 0.015%
-     - 0.146%
+     - 0.029%
+     - 0.014%
+     - 0.148%
      - 0.026 to 0.031%
      - ext
      - met
    * - reset line residual, 30 to 250 MeV
      - 0.3% of energy
-     - 0.037%
-     - no 30 MeV reset
-     - 0.082%
-     - 0.011 to 0.101%
+     - 0.090%
+     - 0.041%
+     - 0.076%
+     - 0.016 to 0.104%
      - ext
-     - unmet at slow_cold
+     - met
    * - FWHM of the reset lines, 50 to 250 MeV (worst)
      - 0.1% of energy
-     - 0.0170%
-     - 0.0165%
+     - 0.0171%
+     - 0.0160%
      - 0.0183%
      - 0.0166 to 0.0187%
      - model
      - met
    * - power at 3.3 V
      - 6 mW
-     - 2.23 mW
+     - 2.28 mW
      -
      -
-     - 2.18 to 2.30 mW
+     - 2.21 to 2.31 mW
      - ext
      - met
    * - reset duration per MeV
      - 35.1 to 38.7 ns/MeV at tt
-     - 37.09 ns/MeV
+     - 37.13 ns/MeV
      -
      -
-     - 37.04 to 37.27 ns/MeV
+     - 36.98 to 37.25 ns/MeV
      - ext
      - met
    * - channel errors
@@ -265,52 +268,113 @@ samples column gives the range over the 10 mismatch samples at tt.
      - met
    * - detector loop overshoot
      - 10%
-     - 3.75%
-     - 3.23%
-     - 5.07%
-     - 3.70 to 3.86%
+     - 3.72%
+     - 2.44%
+     - 5.12%
+     - 3.63 to 3.92%
      - sch
      - met
    * - return undershoot, 5 and 25 MeV
      - 10%
      - 2.15%
      - 1.58%
-     - 2.66%
-     - 1.57 to 2.75%
+     - 2.67%
+     - 1.72 to 2.66%
      - ext
      - met
    * - start-up settling
      - 500 us
-     - 260 us
-     - 125 us
-     - 279 us
-     - 102 to 291 us
+     - 172 us
+     - 149 us
+     - 303 us
+     - 127 to 242 us
      - ext
      - met
    * - model against transistors, 100 MeV reset duration
      - 1.5%
-     - 0.088%
-     - 0.001%
-     - 0.161%
-     - 0.037 to 0.092%
+     - 0.076%
+     - 0.002%
+     - 0.147%
+     - 0.037 to 0.083%
      - model, ext
      - met
    * - recovery after 250 MeV (stretch)
      - 16 us
      - 8.4 us
-     - not measured
+     - 9.1 us
      - 7.6 us
      -
      - ext
-     - met where measured
+     - met
 
-The reset line is unmet at slow_cold. There the 1.28 V trigger lies at
-33.3 MeV of charge (Cf reads 1.156 pF in the model's loop simulation), so the
-30 MeV event starts no reset; three attempts at the trigger are recorded in
-design note 23, and a threshold in charge is the next. The ENC stretch row is
-missed because Mf, which carries the 3 nA leakage in weak inversion, adds
-243 e- on its own. The recovery stretch row has no figure at slow_cold,
-because the reset bench there stops at the missing 30 MeV reset.
+The trigger is a threshold in charge (design note 23). Its figures come from
+the detector testbench of the same run, where the trigger charge is the charge
+held on Cf and the detector when reset rises on a 2 MeV/us ramp into the
+channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - slow_cold
+     - fast_hot
+     - Samples
+     - Source
+   * - trigger charge
+     - 26.5 to 28.5 MeV; samples 25.5 to 29.5 MeV, 0.5 MeV one sigma
+     - 27.35 MeV
+     - 28.09 MeV
+     - 26.80 MeV
+     - 26.68 to 27.76 MeV, 0.32 MeV one sigma
+     - ext
+   * - trigger walk, 2.5 MeV above the trigger to 250 MeV
+     - 20 ns
+     - 9.6 ns
+     - 9.2 ns
+     - 8.7 ns
+     - 6.0 to 10.5 ns
+     - ext
+   * - restore time constant of div
+     - at least 2 ms
+     - 4.2 ms
+     - 3.0 ms
+     - 5.7 ms
+     - 4.0 to 4.3 ms
+     - ext
+   * - 30 MeV 10.2 us after a 250 MeV release, against a lone 30 MeV
+     - resets; 0.3%
+     - +0.75%
+     - +0.67%
+     - +0.62%
+     - +0.34 to +0.93%
+     - ext
+   * - release below the baseline
+     - 20 to 50 mV
+     - 35.5 mV
+     - 30.4 mV
+     - 40.8 mV
+     - 28.7 to 41.1 mV
+     - ext (model testbench)
+   * - release delay at the sink's ramp
+     - 15 ns
+     - 14.7 ns
+     - 14.4 ns
+     - 15.5 ns
+     -
+     - ext (model testbench)
+
+The models hold the gate oxide fixed over the process corners, so silicon's
+oxide spread (a few percent) is not simulated. It moves the trigger by about
+0.8 times its own size, about 0.7 MeV for 3%. A 30 MeV event soon after a
+250 MeV release resets at every corner, but lasts 0.6 to 0.9% longer than a
+lone one, because out is still 8 to 9 mV below its baseline 10 us after the
+release and the sink drains that charge too (design note 40). Without
+leakage, the channel counts 2 errors at fast_hot, because the release reads a
+replica of the baseline at 3 nA (design note 40). Both are open items. The ENC
+stretch row is missed because Mf, which carries the 3 nA leakage in weak
+inversion, adds 242 to 248 e- on its own.
 
 Noise
 -----
@@ -325,7 +389,7 @@ is not part of ENC. It is printed beside it.
    * - Figure (ext, tt, noise testbench of the same run)
      - Value
    * - ENC of the channel
-     - 274.6 e-
+     - 274.7 e-
    * - detector shot noise, 3 nA, 1 us CR-RC
      - 186.0 e-
    * - total with the detector
@@ -361,19 +425,19 @@ draws the same devices in each.
      - fast_hot
    * - charge gain at 1 MHz, as a capacitance
      - AC of the closed loop
-     - 1.028 pF
-     - 1.156 pF
-     - 0.994 pF
+     - 1.030 pF
+     - 1.157 pF
+     - 0.995 pF
    * - closed-loop bandwidth
      - AC of the closed loop
-     - 49.7 MHz
-     - 53.3 MHz
-     - 44.5 MHz
+     - 49.9 MHz
+     - 53.6 MHz
+     - 44.7 MHz
    * - slew rate of out
      - 25 MeV transient
-     - 72.5 V/us
-     - 65.9 V/us
-     - 78.1 V/us
+     - 71.2 V/us
+     - 65.0 V/us
+     - 76.5 V/us
    * - baseline of out
      - operating point of the channel
      - 2.346 V
@@ -390,23 +454,23 @@ draws the same devices in each.
      - 1.1058 uA
      - 1.3236 uA
    * - trigger, below the baseline
-     - detector driven by a slow fall
-     - 1.281 V
-     - 1.276 V
-     - 1.285 V
+     - core's out driven by a slow fall, through the divider's own unit
+     - 1.195 V
+     - 1.085 V
+     - 1.330 V
    * - release, below the baseline
      - detector driven by a slow climb
-     - 35.3 mV
-     - 30.5 mV
+     - 35.5 mV
+     - 30.4 mV
      - 40.8 mV
    * - release delay at the sink's ramp
      - detector driven by the ramp
-     - 14.0 ns
+     - 14.7 ns
      - 14.4 ns
-     - 14.8 ns
+     - 15.5 ns
    * - 100 MeV reset, model and transistors
      - whole channel
-     - 3.692, 3.695 us
+     - 3.693, 3.695 us
      - 3.996, 3.996 us
      - 3.336, 3.341 us
 
@@ -418,8 +482,8 @@ draws the same devices in each.
      - slow_cold
      - fast_hot
    * - 50 MeV
-     - 0.0170%
-     - 0.0165%
+     - 0.0171%
+     - 0.0160%
      - 0.0183%
    * - 100 MeV
      - 0.0130%
@@ -434,15 +498,17 @@ draws the same devices in each.
      - 0.0098%
      - 0.0110%
    * - 250 MeV
-     - 0.0088%
+     - 0.0089%
      - 0.0084%
      - 0.0093%
 
 .. image:: model_lines.png
 
-The model's own limits: the front edge is a one-pole loop at the simulated
+The trigger's level is measured with the core's out driven and the loop open,
+so div follows out through the divider's own unit in the core, and the model
+keeps it as a depth below the baseline of out. The model's own limits: the front edge is a one-pole loop at the simulated
 bandwidth, limited by the simulated slew rate; the ramp's Cf is taken from the
-small-signal charge gain, which reads 1.2% above the 1.016 pF that the reset
+small-signal charge gain, which reads 1.2% above the 1.018 pF that the reset
 bench finds from the ramp at tt; output noise during a reset is taken from the
 idle spectrum; noise above 50 MHz is not aliased into the samples; and the
 trigger's walk with overdrive is not modelled (the trigger delay is taken at
@@ -463,23 +529,23 @@ results are committed under doc/records with the run that made them.
    * - the model's spectrum from 0.5 to 250 MeV, 200 events a line
      - ``make model-records`` (tt, ext)
      - doc/records/model_spectrum.csv: 1.7 to 2.1 keV FWHM for linear lines
-       (0.041% at 5 MeV), 7.8 to 24.7 keV for the reset lines from 50 to
-       250 MeV (0.0099 to 0.0162%), 70.8 keV (0.24%) at 30 MeV next to the
+       (0.042% at 5 MeV), 7.8 to 24.7 keV for the reset lines from 50 to
+       250 MeV (0.0099 to 0.0162%), 65.2 keV (0.22%) at 30 MeV next to the
        trigger
    * - full linearity at 1 MeV steps through the model
      - ``make model-records`` (tt, ext, no noise)
-     - doc/records/model_linearity.csv: linear range within 0.002% of
-       energy; reset range within 0.0012% from 50 MeV, up to 0.29% low from
-       30 to 34 MeV
+     - doc/records/model_linearity.csv: linear range within 0.25 keV
+       (0.0034% of energy from 2 MeV); reset range from 28 MeV, within
+       0.014% from 50 MeV and up to 0.27% low from 28 to 32 MeV
    * - the 5 MeV line at 1 and 5 kHz, Poisson arrivals
      - ``make rate-records`` (tt, ext)
      - doc/records/model_rate.csv, described below
    * - 100 mismatch samples of the short testbenches
      - ``make mismatch-records`` (tt, ext)
-     - doc/records/mismatch_100.csv: ENC 266.4 to 286.0 e- (limit 300 e-;
-       sample 68 lies 1 e- over the 285 e- design budget), rise 8.37 to
-       9.03 ns at 4 pF, overshoot at most 2.81% (2 pF), power 2.16 to
-       2.30 mW, sink loop overshoot at most 0.003%
+     - doc/records/mismatch_100.csv: ENC 266.8 to 287.2 e- (limit 300 e-;
+       sample 81 lies 2 e- over the 285 e- design budget), rise 8.34 to
+       8.97 ns at 4 pF, overshoot at most 3.03% (2 pF), power 2.18 to
+       2.36 mW, sink loop overshoot at most 0.003%
 
 The record at rate places 5 MeV linear pulses at Poisson times on one
 continuous record for each rate, 600 pulses expected, and compares them with
@@ -509,22 +575,22 @@ at 1 kHz and 580 at 5 kHz.
      - 600
      -
      -
-     - 1.92 keV (0.038%)
+     - 1.90 keV (0.038%)
      -
-     - 1.92 keV (0.038%)
+     - 1.90 keV (0.038%)
    * - 1 kHz
      - 624
      - 6
      - +34.3 keV (+0.69%)
      - 872 keV (17.4%)
-     - -0.10 keV (-0.002%)
-     - 2.54 keV (0.051%)
+     - -0.11 keV (-0.002%)
+     - 2.51 keV (0.050%)
    * - 5 kHz
      - 580
      - 4
      - +33.3 keV (+0.67%)
      - 940 keV (18.8%)
-     - +0.08 keV (+0.002%)
+     - +0.06 keV (+0.001%)
      - 3.98 keV (0.080%)
 
 The reading has no pile-up rejection, and over all read pulses the line is far
@@ -565,7 +631,8 @@ Layout and area
 
 The csa cell is drawn by layout/csa.py: the input device as interleaved
 fingers with dummies, the fold sink and load as common-centroid groups, Cf and
-Cboot as arrays of identical MIM units with dummy rings, Mf beside its replica
+Cboot as arrays of identical MIM units with dummy rings (the trigger divider's
+unit in the middle of Cf's row of five, on Cf's centroid), Mf beside its replica
 in the same orientation, and guard rings around the input device and Mf. It
 passes DRC in KLayout and Magic and LVS in netgen (signoff/csa.toml), and the
 planted missing via of the input node is caught by LVS.
@@ -577,17 +644,20 @@ planted missing via of the input node is caught by LVS.
      - Value
      - Source
    * - core area (csa.area_um2)
-     - 128,130 um2
+     - 135,716 um2
      - extraction, signoff run of signoff/csa.toml
    * - wiring on the input node
-     - 133.3 fF (limit 150 fF)
+     - 140.1 fF (limit 150 fF)
+     - ``signoff extract signoff/csa.toml csa``
+   * - wiring on div
+     - 7.5 fF
      - ``signoff extract signoff/csa.toml csa``
    * - estimated channel area
-     - about 0.46 mm2
-     - ``python3 -m fagre.area 128130``
+     - about 0.52 mm2
+     - ``python3 -m fagre.area 135716``
 
 The channel's area is an estimate: the other blocks' device footprints scaled
-by the drawn core's own ratio of area to footprint (4.97). It is likely high
+by the drawn core's own ratio of area to footprint (5.23). It is likely high
 for the bias cell and the detector, whose area is mostly MIM capacitors, which
 can sit over other devices.
 
@@ -601,15 +671,13 @@ run`` on signoff/csa.toml and signoff/fagre.toml. Every row is judged at tt,
 slow_cold and fast_hot on the extracted core, and each binding row's twin on
 10 mismatch samples at tt. Three circuit faults are planted as patches to a
 copy: the steering pair driven in the wrong phase and the sink's dump switch
-held on are caught by the channel testbench (function); Mf left connected
-during a reset moves the reset line past 0.3% at tt and fast_hot and the
-model's agreement from 0.088% to 0.53%, but cannot be counted as caught while
-the reset line fails at slow_cold without it (design note 33). The layout
-fault is caught by LVS.
+held on are caught by the channel testbench (function), and Mf left connected
+during a reset is caught by the reset line (design note 33), all three in the
+same run. The layout fault is caught by LVS.
 
 Outside CI, the shortest testbenches were run at the crossings of the corners
 (design notes), the reset testbench once with a 2 pF detector at fast_hot
-(input peak 5.441 V, every reset complete, 250 MeV within 0.03% of 4 pF), and
-the records above. Not simulated: silicon's gate-oxide spread, which the kit's
-models hold fixed over the process corners; leakage other than 3 nA in the
-signoff run.
+(input peak 5.436 V, every reset complete, 250 MeV within 0.02% of 4 pF), the
+channel testbench at 0 and 10 nA of leakage (design note 40), and the records
+above. Not simulated: silicon's gate-oxide spread, which the kit's models hold
+fixed over the process corners; leakage other than 3 nA in the signoff run.

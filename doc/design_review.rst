@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, and a second review of the plan
 added three cases. The first channel on transistors was then reviewed from its
 netlists and sign-off run (findings 11 to 18), and the plan revised after it
-once more (findings 19 to 22). Each finding is kept below with the fix that the
+once more (findings 19 to 22). The channel with its core drawn was then
+reviewed again (findings 23 to 33). Each finding is kept below with the fix that the
 circuit carries and the testbench figure that covers it. The figures themselves
 are in the README results table, with the run that made each one.
 
@@ -275,3 +276,124 @@ Review of the revised plan
      - Built and simulated, not merged: the trigger spread over the samples
        is 32 mV at out against 8 mV (design note 23).
      - startup ``settle_us``; reset ``residual_pct`` at slow_cold
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The channel with its core drawn was reviewed at the corners (findings 23 to 28),
+and the revised trigger and continuous reset once more (findings 29 to 33). The
+figures are those of the extracted core in the sign-off run named in the README,
+unless a design note is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - The trigger's budget was written for a voltage threshold, while a
+       threshold in charge counts the comparator's offset once per divider
+       ratio; the third attempt spread 0.72 MeV one sigma over the samples.
+     - blocks reset_linearity at slow_cold
+     - The budget is in charge (26.5 to 28.5 MeV at each corner, 25.5 to 29.5
+       MeV on each sample, 0.5 MeV one sigma) and the threshold is vref times a
+       ratio of matched string units, with a 60/2 PMOS pair behind a divider of
+       one matched MIM unit onto a MOS gate (design note 23). Held trigger
+       27.35, 28.09 and 26.80 MeV at tt, slow_cold and fast_hot, 26.68 to 27.76
+       MeV and 0.32 MeV one sigma over the samples; reset line met at every
+       corner and sample.
+     - detector ``trigger_mev`` and ``trigger_walk_ns``; reset ``residual_pct``
+       (reset_linearity and its twin)
+   * - 24
+     - Mf's share of ENC sits at the kit's floor for a device carrying the
+       leakage in weak inversion (243 e- at 47 mV of drop).
+     - minor (stretch row missed)
+     - The drop is kept as it is: a larger drop lowers Mf's noise but took the
+       damping away (finding 33). Mf's share is 242.4 e- at tt and 248.4 e- at
+       slow_cold, over the 245 e- budget there; ENC stays under 300 e- at every
+       corner and sample.
+     - noise ``mf_drop_mv`` and the device shares
+   * - 25
+     - At slow_cold the reset testbench printed nothing once its 30 MeV event
+       started no reset.
+     - minor
+     - The testbench prints every figure it gets, counts energies without a
+       reset (``reset_missing_count``) and leaves only the residual without a
+       value there. With the trigger in charge every energy resets at every
+       corner, so the count is 0.
+     - reset ``reset_missing_count``, ``recovery_us`` at slow_cold
+   * - 26
+     - CI on a smaller machine: the model testbench and the fault reruns were
+       still to come.
+     - risks every landing
+     - The detector testbench runs the channel alone (about 22 s at tt, down
+       from 74 s), faults aim at the channel and reset testbenches, and the CI
+       wall time is recorded in the README.
+     - CI wall time
+   * - 27
+     - ENC leaves out the detector's own shot noise, since the testbench's
+       leakage source is noiseless.
+     - minor (documentation)
+     - The datasheet prints the detector's shot noise (186 e-) and the total
+       with it beside ENC.
+     - noise ``enc_with_detector_e``
+   * - 28
+     - The return's slow tail shifts linear energies at rate if the
+       deconvolution assumes one exponential.
+     - risks the model at rate
+     - The model deconvolves the measured return, tail included, and a record
+       gives the 5 MeV line at 1 and 5 kHz: pulses read alone stay within 0.1
+       keV of the isolated line, widening from 1.92 to 2.54 and 3.98 keV FWHM;
+       pulses joined by another within their reading window read far off, since
+       the reading has no pile-up rejection.
+     - ``make rate-records`` (doc/records/model_rate.csv)
+   * - 29
+     - A restore that acts during a long reset raises the trigger for
+       milliseconds, and a 30 MeV event after a 250 MeV one no longer resets.
+     - blocks reset_linearity in use
+     - The restore's gates go to vdd while reset is high, and its time constant
+       is 3.0 to 5.7 ms. A 30 MeV event 10.2 us after the 250 MeV release
+       resets at every corner; it lasts 0.62 to 0.75% longer than a lone one,
+       against 0.3%, because out is still 8 to 9 mV below its baseline then
+       (design note 40). That excess stays open on the pending list.
+     - reset ``after_250_deviation_pct`` and ``reset_missing_count``; detector
+       ``restore_ms``
+   * - 30
+     - A corner band and a mismatch budget that together overfill the 25 to 30
+       MeV window.
+     - blocks the mismatch twins
+     - Corners 26.80 to 28.09 MeV, samples 26.68 to 27.76 MeV with 0.32 MeV one
+       sigma; the datasheet states that silicon's oxide spread, which the
+       models hold fixed, moves the threshold by about 0.8 times its own size.
+     - detector ``trigger_mev`` at every corner and sample
+   * - 31
+     - The divider starves the comparator, so its delay near the trigger grows
+       by tens of ns.
+     - risks the model's energies near the trigger
+     - A resistively loaded, clamped preamplifier ahead of the comparator
+       (design note 37). The walk from 2.5 MeV above the trigger to 250 MeV is
+       at most 10.7 ns over the corners and samples.
+     - detector ``trigger_walk_ns``
+   * - 32
+     - The release reads a replica of the baseline at 3 nA, so at low leakage
+       it sits up to Mf's drop plus 36 mV below the real baseline.
+     - risks function at low leakage
+     - Not repaired. At 10 nA and at 0 nA the channel counts no error at tt and
+       slow_cold; at 0 nA and fast_hot it counts 2 (5 MeV amplitudes 6.3%
+       apart), with the earlier detector as well (design note 40). It stays
+       open on the pending list until the release follows out's real idle
+       level.
+     - channel testbench at 0 and 10 nA (design note 40)
+   * - 33
+     - The ENC split of the revised plan did not add up, and a larger drop took
+       the return's damping away.
+     - minor (stretch)
+     - Mf's share at most 245 e- (met at tt and fast_hot, 248.4 e- at
+       slow_cold) and the total at most 285 e- (274.7 to 277.9 e- over the
+       corners); the drop stays at 36 to 61 mV, and the stretch row stays
+       printed with its best figure.
+     - noise shares and ``enc_e``; tail ``undershoot_pct``

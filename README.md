@@ -18,46 +18,48 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in README.md and doc/datasheet.rst (CI wall time 674 s on 8 cores, fault reruns included), with the csa cell extracted from its layout (Magic, capacitance only) and every other cell as a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs or from `signoff sim` of the same benches on the same netlists and seeds, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted in the same run; every other row comes from the transistors.
+The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in README.md, doc/datasheet.rst, doc/design_notes.rst, doc/design_review.rst, the records and plots under doc/ and the wording of one reason in signoff/pending (CI wall time 576 s on 8 cores, fault reruns included; both configurations gave SIGNOFF PASS). The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted in the same run; every other row comes from the transistors.
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ENC, 4 pF, 1 us CR-RC | 300 e- | 274.6 e- | 276.3 e- | 277.9 e- | 270.7 to 284.2 e- | met |
-| ENC stretch | 250 e- | 274.6 e- | 276.3 e- | 277.9 e- | | missed (stretch) |
-| rise time, 5 MeV, 4 pF | 20 ns | 8.64 ns | 8.26 ns | 9.35 ns | 8.37 to 8.80 ns | met |
-| overshoot, 2 to 10 pF (worst, at 2 pF) | 10% | 2.38% | 2.51% | 1.98% | 0.28 to 2.81% | met |
-| INL, 0.5 to 25 MeV | 0.3% | 0.028% | 0.015% | 0.146% | 0.026 to 0.031% | met |
-| reset line residual | 0.3% | 0.037% | no 30 MeV reset | 0.082% | 0.011 to 0.101% | pending (slow_cold) |
-| power, tt 3.3 V | 6 mW | 2.23 mW | | | 2.18 to 2.30 mW | met |
-| reset ns per MeV, tt | 35.1 to 38.7 | 37.09 | | | 37.04 to 37.27 | met |
+| ENC, 4 pF, 1 us CR-RC | 300 e- | 274.7 e- | 276.4 e- | 277.9 e- | 273.0 to 282.8 e- | met |
+| ENC stretch | 250 e- | 274.7 e- | 276.4 e- | 277.9 e- | | missed (stretch) |
+| rise time, 5 MeV, 4 pF | 20 ns | 8.60 ns | 8.21 ns | 9.31 ns | 8.35 to 8.75 ns | met |
+| overshoot, 2 to 10 pF (worst, at 2 pF) | 10% | 2.60% | 2.73% | 2.17% | 0.30 to 2.94% | met |
+| INL, 0.5 to 25 MeV | 0.3% | 0.029% | 0.014% | 0.148% | 0.026 to 0.031% | met |
+| reset line residual, 30 to 250 MeV | 0.3% | 0.090% | 0.041% | 0.076% | 0.016 to 0.104% | met |
+| power, tt 3.3 V | 6 mW | 2.28 mW | | | 2.21 to 2.31 mW | met |
+| reset ns per MeV, tt | 35.1 to 38.7 | 37.13 | | | 36.98 to 37.25 | met |
 | channel errors | 0 | 0 | 0 | 0 | 0 in every sample | met |
 | sink loop overshoot | 10% | 0.003% | 0.002% | 0.004% | under 0.003% | met |
-| detector loop overshoot | 10% | 3.75% | 3.23% | 5.07% | 3.70 to 3.86% | met |
-| return undershoot, 5 and 25 MeV (aim 2%) | 10% | 2.15% | 1.58% | 2.66% | 1.57 to 2.75% | met |
-| start-up settling | 500 us | 260 us | 125 us | 279 us | 102 to 291 us | met |
-| recovery after 250 MeV (stretch) | 16 us | 8.4 us | not measured | 7.6 us | | met where measured |
-| FWHM of the reset lines, 50 to 250 MeV (model) | 0.1% | 0.0170% | 0.0165% | 0.0183% | 0.0166 to 0.0187% | met |
-| model against transistors, 100 MeV reset | 1.5% | 0.088% | 0.001% | 0.161% | 0.037 to 0.092% | met |
+| detector loop overshoot | 10% | 3.72% | 2.44% | 5.12% | 3.63 to 3.92% | met |
+| return undershoot, 5 and 25 MeV (aim 2%) | 10% | 2.15% | 1.58% | 2.67% | 1.72 to 2.66% | met |
+| start-up settling | 500 us | 172 us | 149 us | 303 us | 127 to 242 us | met |
+| recovery after 250 MeV (stretch) | 16 us | 8.4 us | 9.1 us | 7.6 us | | met |
+| FWHM of the reset lines, 50 to 250 MeV (model) | 0.1% | 0.0171% | 0.0160% | 0.0183% | 0.0166 to 0.0187% | met |
+| model against transistors, 100 MeV reset | 1.5% | 0.076% | 0.002% | 0.147% | 0.037 to 0.083% | met |
 
-The reset line residual at tt and fast_hot and the recovery figures are printed by the reset bench of the same run; the row has no value at slow_cold because the 30 MeV event starts no reset there. The return is damped by a branch in the restoring path (design note 29); 25 MeV comes back within 1% of full scale in 80 us (tt), 72 us (slow_cold) and 90 us (fast_hot), 72.5 to 88.0 us over the samples (tail bench `return_us`, aim 100 us).
+The trigger is a threshold in charge: a fifth MIM unit in Cf's row couples out onto a MOS capacitor in strong inversion, and the detector compares that divided node with a step of vref times a ratio of matched resistor units below its restored level (design note 23). The figures below come from the detector, reset, model and noise bench outputs of the same run. The trigger charge is the charge held on Cf and the detector when reset rises on a 2 MeV/us ramp into the channel (design note 34).
 
-The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area (csa.area_um2) is 128,130 um2. The extracted netlist (`signoff extract signoff/csa.toml csa`) holds 133.3 fF of wiring on the input node (at most 150 fF) and 63.2 fF on mf_gate besides Cboot's 1.94 pF.
+| Figure | Budget | tt | slow_cold | fast_hot | 10 samples at tt |
+| --- | --- | --- | --- | --- | --- |
+| trigger charge | 26.5 to 28.5 MeV (samples 25.5 to 29.5 MeV, 0.5 MeV one sigma) | 27.35 MeV | 28.09 MeV | 26.80 MeV | 26.68 to 27.76 MeV, 0.32 MeV one sigma |
+| trigger walk, 2.5 MeV above the trigger to 250 MeV | 20 ns | 9.6 ns | 9.2 ns | 8.7 ns | 6.0 to 10.5 ns |
+| restore time constant of the divided node | at least 2 ms | 4.2 ms | 3.0 ms | 5.7 ms | 4.0 to 4.3 ms |
+| 30 MeV 10.2 us after a 250 MeV release, against a lone 30 MeV | resets; 0.3% | +0.75% | +0.67% | +0.62% | +0.34 to +0.93% |
+| release below the baseline (model bench) | 20 to 50 mV | 35.5 mV | 30.4 mV | 40.8 mV | 28.7 to 41.1 mV |
+| release delay at the sink's ramp (model bench) | 15 ns | 14.7 ns | 14.4 ns | 15.5 ns | |
+| Cboot shift across a 250 MeV reset | 3 mV | 1.9 mV | 0.3 mV | 3.0 mV | 1.6 to 2.1 mV |
+| out 10 us after the 250 MeV release | | -9.1 mV | -7.8 mV | -8.6 mV | -13.0 to -4.4 mV |
+| input charge balance, worst energy | 4 fC | 1.9 fC | 1.5 fC | 4.4 fC | 1.8 to 3.8 fC |
+| ENC with the detector's shot noise (186 e-) | | 331.7 e- | 333.1 e- | 334.4 e- | 330.3 to 338.5 e- |
+| Mf's share of ENC | 245 e- | 242.4 e- | 248.4 e- | 238.5 e- | 240.8 to 251.9 e- |
 
-Other figures, from the bench outputs of the same run (reset, noise) and from `signoff sim signoff/fagre.toml detector` on the same detector netlist and seeds, made before the damping branch, which the detector bench does not include. The reset bench gives none at slow_cold, where its 30 MeV event starts no reset.
+A 30 MeV event 10.2 us after a 250 MeV release resets at every corner and sample, so the restore's cut during a reset holds the trigger, but it lasts 0.62 to 0.93% longer than a lone one against 0.3%, because out is still 8 to 9 mV below its baseline then and the sink drains that charge too (design note 40); this is on the pending list. The release delay reads 15.5 ns at fast_hot in the model's driven deck, against 12.3 to 13.0 ns from the detector-alone probe of the earlier detector testbench (design note 28); the release comparator is unchanged. The input charge balance exceeds 4 fC at fast_hot by 0.4 fC, within the few fC that the bench's 2 ns step carries (design note 27). Mf's share of ENC exceeds its 245 e- budget at slow_cold and on some samples, while ENC stays under 300 e- everywhere. The silicon's gate-oxide spread, which the models hold fixed over the corners, moves the trigger by about 0.8 times its own size (about 0.7 MeV for 3%) and is not simulated.
 
-| Figure | tt | slow_cold | fast_hot | 10 samples at tt |
-| --- | --- | --- | --- | --- |
-| trigger, below vbl | 1.282 V | 1.280 V | 1.283 V | 1.275 to 1.284 V, 2.7 mV one sigma |
-| trigger delay, 0.1 V and full overdrive | 10.1 and 5.5 ns | 9.8 and 6.8 ns | 10.3 and 4.4 ns | |
-| release, below vbl | 35.8 mV | 35.4 mV | 36.8 mV | 33.7 to 39.3 mV, 2.0 mV one sigma |
-| release delay at the sink's ramp | 12.5 ns | 12.3 ns | 13.0 ns | 12.4 to 12.6 ns |
-| Cboot shift across a 250 MeV reset | 1.8 mV | | 2.7 mV | 1.5 to 2.0 mV |
-| out 10 us after the 250 MeV release | -8.9 mV | | -8.9 mV | -10.9 to -4.5 mV |
-| input charge balance, worst energy | 1.9 fC | | 3.8 fC | 1.7 to 4.2 fC |
-| Mf's gate below vdd | 0.42 V | 0.53 V | 0.30 V | |
-| Mf's drop (in to out at idle) | 47 mV | 36 mV | 61 mV | |
+The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area (csa.area_um2) is 135,716 um2. The extracted netlist (`signoff extract signoff/csa.toml csa`) holds 140.1 fF of wiring on the input node (at most 150 fF), 7.5 fF on div and 64.4 fF on mf_gate besides Cboot's 1.94 pF.
 
-The one sample over 4 fC (sample 3, 125 MeV, -4.2 fC) reads +2.1 fC with a 0.5 ns step, so that figure carries a few fC of the simulator's own error at the bench's 2 ns step (design note 27). Mf's charge before the opening differs by 0.031 fC (tt) and 0.003 fC (fast_hot) between 30 and 75 MeV (`make mf-charge`, schematic, since extraction renumbers the devices). The reset bench was run once with a 2 pF detector at fast_hot on the extracted core: the input peaks at 5.441 V (under 5.5 V), every reset completes, and the 250 MeV reset lasts 8.3711 us against 8.3733 us with 4 pF (0.03%). The shortest benches were also run at the crossings of the corners (design notes, table of crossings).
+Outside CI, on the same netlists (design notes 23, 34 and 40, and the table of crossings): the reset bench once with a 2 pF detector at fast_hot (input peak 5.436 V, every reset complete, 250 MeV within 0.02% of 4 pF); the channel bench at 0 and 10 nA of leakage (no error at 10 nA; at 0 nA no error at tt and slow_cold and 2 at fast_hot, from the release against vbl, on the pending list); the detector, linearity and channel benches at the six crossings (trigger 26.78 to 27.98 MeV, no error). The model's records and the 100-sample mismatch records are in doc/records with the runs that made them.
 
 ## Use
 
@@ -74,6 +76,7 @@ The one sample over 4 fC (sample 3, 125 MeV, -4.2 fC) reads +2.1 fC with a 0.5 n
 | `make crossings` | the shortest benches at the crossings of the corners (runs/crossings.toml) |
 | `make mf-charge` | Mf's charge before the opening, on the schematic (runs/schematic.toml) |
 | `make model-records` | the model's spectrum from 0.5 to 250 MeV and its linearity at 1 MeV steps, at tt (doc/records) |
+| `make rate-records` | the model's 5 MeV line with Poisson arrivals at 1 and 5 kHz, read by moving-window deconvolution, at tt (doc/records) |
 | `make mismatch-records` | 100 mismatch samples of the step, power, sink and noise testbenches at tt (doc/records) |
 | `make plots` | the datasheet's plots from one run of the tail, reset, noise and model testbenches at tt (doc) |
 
@@ -88,7 +91,7 @@ The one sample over 4 fC (sample 3, 125 MeV, -4.2 fC) reads +2.1 fC with a 0.5 n
 | layout/csa.py | draws the csa cell (build/gds/csa.gds) |
 | layout/plot.py | writes doc/csa_layout.png from the layout |
 | spice/follower.spice | native source follower |
-| spice/saturation_detector.spice | trigger comparator on a vref-referenced resistor string, release comparator against vbl with poly loads, set/reset latch |
+| spice/saturation_detector.spice | trigger on a divided node (MIM unit from out onto a MOS capacitor) against a vref-regulated resistor string, with its restore, power-on timers and preamplified comparator; release comparator against vbl with poly loads; set/reset latch |
 | spice/reset_sink.spice | two-stage op-amp, sink NMOS, res_high_po, steering switch and dump |
 | spice/channel.spice | the channel, included by the testbenches |
 | benches/ | ngspice testbenches, one for each testbench of the signoff configurations |
