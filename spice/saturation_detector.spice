@@ -121,9 +121,9 @@ xrf2 tf1 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against the pair's kick
 
 * divided node, one MIM unit in the core from out onto a MOS gate
-xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.3 l=20 nf=1 ad=5.6 as=5.6 pd=39.18 ps=39.18 $ strong inversion at 1.4 to 1.7 v, flat over the corners
+xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.3 l=20 nf=1 ad=5.6 as=5.6 pd=39.18 ps=39.18 $ strong inversion at 1.2 to 1.5 v, flat over the corners
 
-* restore from level, 3 to 8 ms
+* restore from level, 3 to 6 ms
 * The wells sit on level, so the only junction on div idles at zero bias and no leakage
 * moves its rest level. The gates go to vdd while reset is high.
 xst01 level hold st01 level sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ subthreshold unit, about 0.4 gohm
@@ -211,7 +211,6 @@ xml3b n3 n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 xml3a x n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml3b
 xmx1p set_b x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up lowers the threshold
 xmx1n set_b x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
-
 
 * release tail, eight copies of vref over r0
 xrd201 vdd rd201 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches rd0
