@@ -162,7 +162,8 @@ row comes from the ``signoff run`` of signoff/fagre.toml that ``.ci/run`` made
 on a clean clone of the revision before this text (CI wall time 576 s on
 8 cores, SIGNOFF PASS for both configurations), which differs from it only in
 the documents, records and plots under doc/, the README and the wording of
-one reason in signoff/pending. The model's
+one reason in signoff/pending. A second run on the revision that added those
+documents gave the same figures and verdicts (CI wall time 611 s). The model's
 parameters and per-line figures below come from the model testbench's output
 in the same run. The
 samples column gives the range over the 10 mismatch samples at tt.

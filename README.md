@@ -18,7 +18,7 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in README.md, doc/datasheet.rst, doc/design_notes.rst, doc/design_review.rst, the records and plots under doc/ and the wording of one reason in signoff/pending (CI wall time 576 s on 8 cores, fault reruns included; both configurations gave SIGNOFF PASS). The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted in the same run; every other row comes from the transistors.
+The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in README.md, doc/datasheet.rst, doc/design_notes.rst, doc/design_review.rst, the records and plots under doc/ and the wording of one reason in signoff/pending (CI wall time 576 s on 8 cores, fault reruns included; both configurations gave SIGNOFF PASS). A second `.ci/run` on a clean clone of the revision that added those documents gave the same figures and verdicts in 611 s. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted in the same run; every other row comes from the transistors.
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
