@@ -154,8 +154,10 @@ def reset(folder, vdd):
     for energy in RESET_ENERGIES:
         table = read_table(_path(folder, f"reset_{energy}.txt"), RESET_COLUMNS)
         tables[energy] = table
-        arrival = after_arrival(table) if energy == "250" else None
-        event = _reset_event(table["time"], table["v(reset)"], vdd, CHARGE_START, arrival)
+        stop = None
+        if energy == "250":
+            arrival = stop = after_arrival(table)
+        event = _reset_event(table["time"], table["v(reset)"], vdd, CHARGE_START, stop)
         if event is None:
             missing.append(energy)
             figures[f"reset_missing_{energy}"] = 1
@@ -185,7 +187,7 @@ def reset(folder, vdd):
             lone = edges["30"][1] - edges["30"][0]
             figures["after_250_deviation_pct"] = 100 * ((second[1] - second[0]) / lone - 1)
     figures["reset_missing_count"] = len(missing)
-    if not missing:
+    if all(energy in edges for energy in RESET_ENERGIES):
         durations = [edges[energy][1] - edges[energy][0] for energy in RESET_ENERGIES]
         figures["residual_pct"] = measure.reset_residual_pct([float(e) for e in RESET_ENERGIES], durations)
 

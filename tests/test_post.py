@@ -378,6 +378,10 @@ def test_reset_without_a_30_mev_reset_prints_the_rest_and_no_residual(tmp_path):
     assert figures["reset_missing_count"] == 2 and figures["reset_missing_30_after_250"] == 1
     assert "duration_30_after_250_us" not in figures
     assert figures["recovery_us"] == pytest.approx(clean["recovery_us"], rel=1e-6)
+    reset_tables(tmp_path, after_missing=True)
+    figures = post.reset(str(tmp_path), VDD)
+    assert figures["reset_missing_count"] == 1 and figures["reset_missing_30_after_250"] == 1
+    assert figures["residual_pct"] == pytest.approx(clean["residual_pct"], rel=1e-6)
 
 
 @pytest.mark.parametrize("fault", [
