@@ -8,7 +8,9 @@ ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
 vref_source vref_source 0 pwl(0 0.6 5u 0.6 5.001u {0.6+vref_step} 1 {0.6+vref_step})
 rref vref_source vref 1k
-xdut vdd 0 in out reset ibias vref channel
+vrange1 range1 0 {vdd}
+vrange0 range0 0 0
+xdut vdd 0 in out reset ibias vref range1 range0 channel
 cdet in 0 {cdet}
 ileak 0 in 3n
 cload out 0 2p

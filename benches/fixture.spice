@@ -1,11 +1,16 @@
 * supply, bias, reference, detector and ADC load around the channel
-.param cdet=4p
+.param cdet=4p leak=3n range_mev=25
+.param range1_level={range_mev > 20 ? 1 : 0} range0_level={(range_mev > 12 && range_mev < 20) || range_mev > 30 ? 1 : 0}
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
 vref_source vref_source 0 0.6
 rref vref_source vref 1k
-xdut vdd 0 in out reset ibias vref channel
+vrange1 range1_source 0 {range1_level*vdd}
+rrange1 range1_source range1 1k
+vrange0 range0_source 0 {range0_level*vdd}
+rrange0 range0_source range0 1k
+xdut vdd 0 in out reset ibias vref range1 range0 channel
 cdet in 0 {cdet}
-ileak 0 in 3n
+ileak 0 in {leak}
 cload out 0 2p

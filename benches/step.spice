@@ -3,7 +3,7 @@ FAGRE step: 5 MeV rise time and overshoot
 .include $ROOT/benches/fixture.spice
 
 * 5 MeV, 221 fC in 5 ns
-icharge 0 in pulse(0 44.26u 1u 1n 1n 4n 1)
+icharge 0 in pulse(0 {0.2*range_mev*8.852u} 1u 1n 1n 4n 1)
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt saturation_detector vdd vss out div vbl vref ibias reset reset_b
+.subckt saturation_detector vdd vss out div vbl vref ibias reset reset_b range1 range0
 
 * pmos bias
 xmbias pbias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one 2.5 ua unit
