@@ -1,20 +1,27 @@
-FAGRE channel: 5, 100, 5, 250 and 5 MeV in one run
+FAGRE channel: linear and over-range events in one run
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 
-* Each 5 MeV event after an over-range one comes at least 10 us after its release.
-icharge0 0 in pulse(0 44.26u 2u 1n 1n 4n 1)
-icharge1 0 in pulse(0 885.2u 6u 1n 1n 4n 1)
-icharge2 0 in pulse(0 44.26u 20u 1n 1n 4n 1)
-icharge3 0 in pulse(0 2.213m 26u 1n 1n 4n 1)
-icharge4 0 in pulse(0 44.26u 48u 1n 1n 4n 1)
+* A fifth of the range between over-range events at 4 and 10 times the range (250 MeV at
+* most); in the 25 MeV range 5, 100, 5, 250 and 5 MeV. Each linear event after an over-range
+* one comes 10 to 15 us after its release, so its arrival moves by 41 ns, the longest reset
+* per MeV, for every MeV of the event before it.
+.param linear={0.2*range_mev} over_low={4*range_mev} over_high={min(10*range_mev, 250)}
+.param third_at={20e-6+(over_low-100)*41e-9} fourth_at={third_at+6e-6} fifth_at={fourth_at+22e-6+(over_high-250)*41e-9}
+.csparam stop={fifth_at+6e-6}
+icharge0 0 in pulse(0 {linear*8.852u} 2u 1n 1n 4n 1)
+icharge1 0 in pulse(0 {over_low*8.852u} 6u 1n 1n 4n 1)
+icharge2 0 in pulse(0 {linear*8.852u} {third_at} 1n 1n 4n 1)
+icharge3 0 in pulse(0 {over_high*8.852u} {fourth_at} 1n 1n 4n 1)
+icharge4 0 in pulse(0 {linear*8.852u} {fifth_at} 1n 1n 4n 1)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 2n 54u 0 5n
+echo "range_mev = $&range_mev" > range.txt
+tran 2n $&stop 0 5n
 wrdata channel.txt v(out) v(reset)
 .endc
 .end

@@ -2,22 +2,26 @@ FAGRE detector: trigger charge and walk, loop steps and the restore, in the chan
 .include $ROOT/spice/channel.spice
 
 * fixture with a stepped reference
+.include $ROOT/benches/range.spice
 .param cdet=4p vref_step=0
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
 vref_source vref_source 0 pwl(0 0.6 5u 0.6 5.001u {0.6+vref_step} 1 {0.6+vref_step})
 rref vref_source vref 1k
-vrange1 range1 0 {vdd}
-vrange0 range0 0 0
+vrange1 range1_source 0 {range1_level*vdd}
+rrange1 range1_source range1 1k
+vrange0 range0_source 0 {range0_level*vdd}
+rrange0 range0_source range0 1k
 xdut vdd 0 in out reset ibias vref range1 range0 channel
 cdet in 0 {cdet}
 ileak 0 in 3n
 cload out 0 2p
 
 * charge: ramp_fast MeV in 5 ns, then ramp_rate MeV/s up to ramp_top MeV, or one 5 ns
-* event of walk_energy MeV
-.param event_at=0.2u ramp_on=0 ramp_fast=24 ramp_rate=2e6 ramp_top=36 walk_on=0 walk_energy=30
+* event of walk_energy MeV; 24 MeV, 2 MeV/us and 36 MeV in the 25 MeV range
+.param event_at=0.2u ramp_on=0 walk_on=0 walk_energy=30
+.param ramp_fast={0.96*range_mev} ramp_rate={0.08e6*range_mev} ramp_top={1.44*range_mev}
 .param ramp_end={event_at+6n+(ramp_top-ramp_fast)/ramp_rate}
 .csparam detector_capacitance={cdet} ramp_stop={ramp_end+0.1u}
 iramp 0 in pwl(0 0 {event_at} 0 {event_at+1n} {ramp_on*ramp_fast*8.852u} {event_at+5n} {ramp_on*ramp_fast*8.852u}
@@ -29,6 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+echo "range_mev = $&range_mev" > range.txt
 
 * loops: 10 mV on vref at 5 us, the reference and the threshold string, then the
 * divided node's restore towards the string's top over 25 ms
@@ -62,9 +67,9 @@ meas tran in_fast_v find v(in) at=0.306u
 let feedback = (fast_charge_c - detector_capacitance * (in_fast_v - in_idle_v)) / (across_fast_v - across_idle_v)
 let held = feedback * (across - across_idle_v) + detector_capacitance * (v(in) - in_idle_v)
 meas tran trigger_charge_c find held when v(reset)=1.5 rise=1
-let walk_energy = trigger_charge_c / 44.26f + 2.5
+let walk_energy = trigger_charge_c / 44.26f + 0.1 * range_mev
 
-* channel: delays 2.5 MeV above the trigger and at 250 MeV
+* channel: delays a tenth of the range above the trigger and at 250 MeV
 alterparam ramp_on=0
 alterparam walk_on=1
 alterparam walk_energy=$&walk_energy

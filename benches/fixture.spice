@@ -1,6 +1,6 @@
 * supply, bias, reference, detector and ADC load around the channel
-.param cdet=4p leak=3n range_mev=25
-.param range1_level={range_mev > 20 ? 1 : 0} range0_level={(range_mev > 12 && range_mev < 20) || range_mev > 30 ? 1 : 0}
+.include $ROOT/benches/range.spice
+.param cdet=4p leak=3n
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg

@@ -23,6 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+echo "range_mev = $&range_mev" > range.txt
 
 op
 let gate_margin = v(vdd) - v(xdut.xcsa.mf_gate)

@@ -2,6 +2,9 @@ FAGRE sink: 10 mV reference step while draining
 .include $ROOT/benches/reference.spice
 .include $ROOT/spice/channel.spice
 
+* The sink has no range pins, and the range is recorded for the post alone.
+.include $ROOT/benches/range.spice
+
 * bias reference as in the core amplifier, 10 uA from the bench
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
@@ -30,6 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+echo "range_mev = $&range_mev" > range.txt
 tran 1n 12u 0 2n
 wrdata sink.txt v(xsink.vs) v(vref)
 .endc

@@ -1,14 +1,17 @@
 FAGRE startup: 10 us supply ramp
 .include $ROOT/spice/channel.spice
 
-* the fixture with a ramped supply
+* the fixture with a ramped supply, the range pins ramped with it
+.include $ROOT/benches/range.spice
 vdd vdd 0 pwl(0 0 10u {vdd})
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
 vref_source vref_source 0 0.6
 rref vref_source vref 1k
-vrange1 range1 0 {vdd}
-vrange0 range0 0 0
+vrange1 range1_source 0 pwl(0 0 10u {range1_level*vdd})
+rrange1 range1_source range1 1k
+vrange0 range0_source 0 pwl(0 0 10u {range0_level*vdd})
+rrange0 range0_source range0 1k
 xdut vdd 0 in out reset ibias vref range1 range0 channel
 cdet in 0 4p
 ileak 0 in 3n
@@ -19,6 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+echo "range_mev = $&range_mev" > range.txt
 tran 50n 800u 0 200n uic
 wrdata startup.txt v(out) v(reset)
 .endc

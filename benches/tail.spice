@@ -1,4 +1,4 @@
-FAGRE tail: return of 5 and 25 MeV pulses to the baseline
+FAGRE tail: return of pulses of a fifth of the range and of the range to the baseline
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 
@@ -10,7 +10,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-foreach energy 5 25
+echo "range_mev = $&range_mev" > range.txt
+foreach share 0.2 1
+  let energy = $share * range_mev
+  set energy = "$&energy"
   alterparam energy=$energy
   reset
   tran 10n 305u 0 50n

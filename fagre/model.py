@@ -56,6 +56,7 @@ class Channel:
     release_delay: float
     sink_current: float
     sink_noise: Spectrum
+    range_mev: float = 25
 
     @property
     def feedback(self):
@@ -327,12 +328,11 @@ LINE_ENERGIES = (50, 100, 150, 200, 250)
 LINE_EVENTS = 500
 EVENT_RATE = 1e3
 STREAM_STEP = 100e-9
-FULL_SCALE_MEV = 25
 
 
 def fit_window(channel):
     """Depths below the baseline between which the ramp is fitted: inside the linear range, clear of the release."""
-    upper = 0.9 * channel.gain * FULL_SCALE_MEV * MEV_CHARGE
+    upper = 0.9 * channel.gain * channel.range_mev * MEV_CHARGE
     lower = 2 * (channel.baseline - channel.release_level)
     return upper, lower
 

@@ -18,7 +18,7 @@ from fagre import measure, model, post
 from fagre.measure import MEV_CHARGE, MeasurementError
 from fagre.waveform import column, read_table
 
-PULSE_ENERGY = 5
+PULSE_SHARE = 0.2
 PULSE_AT = 1e-6
 EDGE_AT = 0.1e-6
 GAIN_FREQUENCY = 1e6
@@ -26,6 +26,10 @@ NYQUIST = 0.5 / model.SAMPLE_PERIOD
 AGREEMENT_ENERGY = 100
 RAMP_WINDOW = (0.8e-6, 0.2e-6)
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+DECKS = ("loop", "sink", "tail", "detector", "event")
+IDLE_NODE = "idle"
+IDLE_REFERENCE = "v(xdut.xdetector.idle)"
+REPLICA_REFERENCE = "v(xdut.vbl)"
 
 
 def read_values(path, names):
@@ -54,30 +58,74 @@ def read_spectrum(path, column):
     return model.Spectrum(frequency, density)
 
 
-def simulate(name, folder, header, netlist, root, params=()):
-    """Write one deck from benches/model and run it in folder; any failure raises."""
+def has_node(netlist, cell, node):
+    """Whether a subcircuit of a netlist's text has a device on a node of that name."""
+    inside, lines = False, []
+    for line in netlist.splitlines():
+        words = line.split("$", 1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("+") and lines:
+            lines[-1] += [word for word in [keyword[1:], *words[1:]] if word]
+        elif inside:
+            lines.append(words)
+    return any(node in (word.lower() for word in words[1:] if "=" not in word) for words in lines)
+
+
+def release_reference(netlist_path):
+    """The node that the release is read against: the held idle level once the detector has one, vbl until then."""
+    try:
+        with open(netlist_path) as handle:
+            netlist = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the netlist {netlist_path}: {error}") from error
+    if ".subckt saturation_detector" not in netlist.lower():
+        raise MeasurementError(f"{netlist_path} holds no saturation_detector")
+    return IDLE_REFERENCE if has_node(netlist, "saturation_detector", IDLE_NODE) else REPLICA_REFERENCE
+
+
+def simulate(name, folder, header, netlist, root, range_mev, params=()):
+    """Write one deck from benches/model in a range and run it in folder; any failure raises.
+
+    The range goes in after the deck's own default, which it must override, and the deck
+    must write it back.
+    """
     with open(os.path.join(root, "benches", "model", f"{name}.spice")) as handle:
         title, body = handle.read().split("\n", 1)
+    body = body.rstrip()
+    if not body.lower().endswith("\n.end"):
+        raise MeasurementError(f"the {name} deck does not close with .end")
     lines = [title, f".include {header}", f".include {netlist}"]
     for key, value in params:
         lines += [f".param {key}={value:.9g}", f".csparam {key}={value:.9g}"]
-    lines.append(body.replace("$ROOT", root))
+    control = f".control\nset release_reference = \"{release_reference(netlist)}\""
+    lines.append(body[: -len(".end")].replace("$ROOT", root).replace(".control", control, 1))
+    lines += [f".param range_mev={range_mev}", ".end"]
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                env={**os.environ, "ROOT": root})
     with open(log) as handle:
         errors = [line.strip() for line in handle if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise MeasurementError(f"ngspice failed on the {name} deck: {errors[:1] or result.returncode}")
+    written = post.read_range_file(os.path.join(folder, f"{name}_range.txt"))
+    if written != range_mev:
+        raise MeasurementError(f"the {name} deck ran in the {written} MeV range, not {range_mev}")
 
 
 # parameters from each block simulation
 
 def loop_parameters(folder):
-    point = read_values(os.path.join(folder, "operating_point.txt"), ("baseline_v", "vbl_v", "input_v"))
+    point = read_values(os.path.join(folder, "operating_point.txt"), ("baseline_v", "reference_v", "input_v"))
     table = read_table(os.path.join(folder, "transimpedance.txt"), ("frequency", "vr(out)", "vi(out)"))
     frequency = table["frequency"]
     charge_gain = np.hypot(table["vr(out)"], table["vi(out)"]) * 2 * math.pi * frequency
@@ -92,21 +140,21 @@ def loop_parameters(folder):
     return point, gain, bandwidth, noise
 
 
-def pulse_parameters(folder, gain):
-    """Linear pulse per unit of its ideal height, from the arrival on, and the slew rate of a large one."""
+def pulse_parameters(folder, gain, range_mev):
+    """Linear pulse per unit of its ideal height, from the arrival on, and the slew rate of one of the range."""
     table = read_table(os.path.join(folder, "return.txt"), ("time", "v(out)"))
     time, out = table["time"], table["v(out)"]
     baseline = np.interp(PULSE_AT - 10e-9, time, out)
     after = time >= PULSE_AT
-    shape = (baseline - out[after]) / (gain * PULSE_ENERGY * MEV_CHARGE)
+    shape = (baseline - out[after]) / (gain * PULSE_SHARE * range_mev * MEV_CHARGE)
     if shape.max() < 0.5:
-        raise MeasurementError("the 5 MeV pulse is less than half its ideal height")
+        raise MeasurementError("the pulse of a fifth of the range is less than half its ideal height")
 
     edge = read_table(os.path.join(folder, "edge.txt"), ("time", "v(out)"))
     grid = np.arange(EDGE_AT, EDGE_AT + 100e-9, 1e-9)
     fall = -np.diff(np.interp(grid, edge["time"], edge["v(out)"])) / 1e-9
     if fall.max() <= 0:
-        raise MeasurementError("the 25 MeV pulse does not fall")
+        raise MeasurementError("the pulse of the range does not fall")
     return time[after] - PULSE_AT, shape, float(fall.max())
 
 
@@ -117,18 +165,18 @@ def sink_parameters(folder):
     return current, read_spectrum(os.path.join(folder, "sink_noise.txt"), "onoise_spectrum")
 
 
-def _reset_edges(path, vdd, driven="v(out)"):
-    table = read_table(path, ("time", driven, "v(reset)"))
+def _reset_edges(path, vdd, driven="v(out)", *others):
+    table = read_table(path, ("time", driven, "v(reset)", *others))
     return (table, *measure.logic_edges(table["time"], table["v(reset)"], vdd))
 
 
-def detector_parameters(folder, vdd):
-    """Trigger and release levels below vbl, and the delay of each from out's crossing."""
-    table, rises, _ = _reset_edges(os.path.join(folder, "trigger_level.txt"), vdd, "v(probe)")
+def detector_parameters(folder, vdd, reference):
+    """Trigger and release levels below the release's reference, and the delay of each from out's crossing."""
+    table, rises, _ = _reset_edges(os.path.join(folder, "trigger_level.txt"), vdd, "v(probe)", reference)
     if len(rises) == 0:
         raise MeasurementError("the detector never triggered on the slow fall")
     trigger = float(np.interp(rises[0], table["time"], table["v(probe)"]))
-    trigger_offset = float(np.interp(rises[0], table["time"], column(table, ".vbl)"))) - trigger
+    trigger_offset = float(np.interp(rises[0], table["time"], table[reference])) - trigger
 
     table, rises, _ = _reset_edges(os.path.join(folder, "trigger_delay.txt"), vdd, "v(probe)")
     crossing = measure.crossings(table["time"], table["v(probe)"], trigger, rising=False)
@@ -136,11 +184,11 @@ def detector_parameters(folder, vdd):
         raise MeasurementError("the detector did not trigger on the fast fall")
     trigger_delay = rises[0] - crossing[0]
 
-    table, _, falls = _reset_edges(os.path.join(folder, "release_level.txt"), vdd, "v(probe)")
+    table, _, falls = _reset_edges(os.path.join(folder, "release_level.txt"), vdd, "v(probe)", reference)
     if len(falls) == 0:
         raise MeasurementError("the detector never released on the slow climb")
     release = float(np.interp(falls[-1], table["time"], table["v(probe)"]))
-    release_offset = float(np.interp(falls[-1], table["time"], column(table, ".vbl)"))) - release
+    release_offset = float(np.interp(falls[-1], table["time"], table[reference])) - release
 
     table, _, falls = _reset_edges(os.path.join(folder, "release_delay.txt"), vdd, "v(probe)")
     crossing = measure.crossings(table["time"], table["v(probe)"], release, rising=True)
@@ -161,30 +209,31 @@ def event_duration(folder, vdd):
 
 # the bench
 
-def build_channel(folder, header, netlist, root, vdd):
-    simulate("loop", folder, header, netlist, root)
+def build_channel(folder, header, netlist, root, vdd, range_mev):
+    simulate("loop", folder, header, netlist, root, range_mev)
     point, gain, bandwidth, noise = loop_parameters(folder)
 
-    simulate("sink", folder, header, netlist, root, [("input_level", point["input_v"])])
+    simulate("sink", folder, header, netlist, root, range_mev, [("input_level", point["input_v"])])
     sink_current, sink_noise = sink_parameters(folder)
 
-    simulate("tail", folder, header, netlist, root)
-    pulse_time, pulse_shape, slew_rate = pulse_parameters(folder, gain)
+    simulate("tail", folder, header, netlist, root, range_mev)
+    pulse_time, pulse_shape, slew_rate = pulse_parameters(folder, gain, range_mev)
 
     ramp_rate = (sink_current - model.LEAKAGE) * gain
-    simulate("detector", folder, header, netlist, root, [
+    simulate("detector", folder, header, netlist, root, range_mev, [
         ("baseline", point["baseline_v"]), ("fall_fast", slew_rate), ("climb_fast", ramp_rate)])
-    trigger_offset, trigger_delay, release_offset, release_delay = detector_parameters(folder, vdd)
+    trigger_offset, trigger_delay, release_offset, release_delay = detector_parameters(
+        folder, vdd, release_reference(netlist))
 
-    simulate("event", folder, header, netlist, root)
+    simulate("event", folder, header, netlist, root, range_mev)
     duration, floor, drained = event_duration(folder, vdd)
 
     channel = model.Channel(
         baseline=point["baseline_v"], gain=gain, bandwidth=bandwidth, slew_rate=slew_rate, floor=floor,
         output_noise=noise, pulse_time=pulse_time, pulse_shape=pulse_shape,
-        trigger_level=point["vbl_v"] - trigger_offset, trigger_delay=trigger_delay,
-        release_level=point["vbl_v"] - release_offset, release_delay=release_delay,
-        sink_current=sink_current, sink_noise=sink_noise)
+        trigger_level=point["reference_v"] - trigger_offset, trigger_delay=trigger_delay,
+        release_level=point["reference_v"] - release_offset, release_delay=release_delay,
+        sink_current=sink_current, sink_noise=sink_noise, range_mev=range_mev)
     return channel, duration, drained
 
 
@@ -194,6 +243,7 @@ def figures(channel, duration, drained, seed):
     band = channel.output_noise.frequency <= NYQUIST
     output_rms = math.sqrt(np.trapezoid(channel.output_noise.density[band], channel.output_noise.frequency[band]))
     result = {
+        "range_mev": channel.range_mev,
         "fwhm_pct": model.worst(widths)[1],
         "agreement_pct": 100 * abs(predicted - duration) / duration,
         "duration_model_us": predicted * 1e6,
@@ -256,12 +306,18 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0))
+    parser.add_argument("--range-mev", default=os.environ.get("SIGNOFF_RANGE_MEV") or str(post.DEFAULT_RANGE))
     args = parser.parse_args(argv)
     if not (args.folder and args.header and args.netlist) or args.vdd is None:
         parser.error("the run folder, header, netlist and vdd come from the SIGNOFF_ variables or the options")
     root = os.path.abspath(os.path.dirname(os.path.dirname(__file__)))
     try:
-        channel, duration, drained = build_channel(args.folder, args.header, args.netlist, root, float(args.vdd))
+        try:
+            range_mev = post.range_of(float(args.range_mev), "the range option")
+        except ValueError as error:
+            raise MeasurementError(f"the range {args.range_mev!r} is not a number") from error
+        channel, duration, drained = build_channel(
+            args.folder, args.header, args.netlist, root, float(args.vdd), range_mev)
         save_channel(channel, os.path.join(args.folder, "channel.json"))
         result = figures(channel, duration, drained, args.seed)
     except MeasurementError as error:

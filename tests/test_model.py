@@ -279,16 +279,16 @@ def test_loop_parameters_of_an_ideal_loop(tmp_path):
     rows = "\n".join(f"{f:.8e} {z.real:.8e} {z.imag:.8e}" for f, z in zip(frequency, transimpedance))
     write(tmp_path, "transimpedance.txt", "frequency vr(out) vi(out)\n" + rows + "\n")
     write(tmp_path, "output_noise.txt", "frequency onoise_spectrum\n1 1e-6\n10 1e-7\n")
-    write(tmp_path, "operating_point.txt", "baseline_v = 2.3\nvbl_v = 2.31\ninput_v = 2.4\n")
+    write(tmp_path, "operating_point.txt", "baseline_v = 2.3\nreference_v = 2.31\ninput_v = 2.4\n")
     point, gain, bandwidth, noise = model_bench.loop_parameters(str(tmp_path))
     assert gain == pytest.approx(1e12, rel=0.01)
     assert bandwidth == pytest.approx(50e6, rel=0.02)
     assert noise.at(1.0) == pytest.approx(1e-12)
-    assert point["vbl_v"] == 2.31
+    assert point["reference_v"] == 2.31
 
 
 def test_missing_table_fails(tmp_path):
-    write(tmp_path, "operating_point.txt", "baseline_v = 2.3\nvbl_v = 2.31\ninput_v = 2.4\n")
+    write(tmp_path, "operating_point.txt", "baseline_v = 2.3\nreference_v = 2.31\ninput_v = 2.4\n")
     with pytest.raises(MeasurementError):
         model_bench.loop_parameters(str(tmp_path))
 
@@ -313,3 +313,147 @@ def test_event_duration_of_a_known_reset(tmp_path):
     duration, floor, drained = model_bench.event_duration(str(tmp_path), 3.3)
     assert duration == pytest.approx(3.7e-6, abs=4e-9)
     assert floor == 0.1 and drained == pytest.approx(1.2e-6)
+
+
+# ranges and the release's reference
+
+DETECTOR_WITH_IDLE = """* release against the held idle level
+.subckt saturation_detector vdd vss out div vbl vref ibias reset reset_b range1 range0
+xhold idle reset_b out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmp vdd vss out idle reset comparator
+.ends saturation_detector
+"""
+
+DETECTOR_WITHOUT_IDLE = """.subckt saturation_detector vdd vss out div vbl vref ibias reset reset_b range1 range0
+* the idle level is not held yet
+xcmp vdd vss out vbl reset comparator $ against idle
+.ends saturation_detector
+.subckt other a idle
+r1 a idle 1k
+.ends other
+"""
+
+
+def test_release_reference_is_the_held_idle_level_once_the_detector_has_one(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(DETECTOR_WITH_IDLE)
+    assert model_bench.release_reference(str(path)) == "v(xdut.xdetector.idle)"
+    path.write_text(DETECTOR_WITHOUT_IDLE)
+    assert model_bench.release_reference(str(path)) == "v(xdut.vbl)"
+    continued = DETECTOR_WITHOUT_IDLE.replace("xcmp vdd vss out vbl reset comparator", "xcmp vdd vss out\n+ idle reset comparator")
+    path.write_text(continued)
+    assert model_bench.release_reference(str(path)) == "v(xdut.xdetector.idle)"
+    path.write_text(".subckt follower a b\nr1 a idle 1k\n.ends follower\n")
+    with pytest.raises(MeasurementError):
+        model_bench.release_reference(str(path))
+    with pytest.raises(MeasurementError):
+        model_bench.release_reference(str(tmp_path / "absent.spice"))
+
+
+def model_deck(root, name, written):
+    folder = root / "benches" / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.spice").write_text(f"""probe deck
+.param range_mev=25
+.csparam range_mev={{range_mev}}
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+echo "range_mev = {written}" > {name}_range.txt
+echo "$release_reference" > reference.txt
+.endc
+.end
+""")
+
+
+def test_simulate_overrides_the_range_and_checks_what_the_deck_wrote(tmp_path):
+    root, run = tmp_path / "root", tmp_path / "run"
+    run.mkdir()
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(DETECTOR_WITHOUT_IDLE)
+    arguments = (str(run), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(root))
+    model_deck(root, "probe", "$&range_mev")
+    for range_mev in (8, 40):
+        model_bench.simulate("probe", *arguments, range_mev)
+        assert (run / "probe_range.txt").read_text().split() == ["range_mev", "=", str(range_mev)]
+    assert (run / "reference.txt").read_text().strip() == "v(xdut.vbl)"
+    model_deck(root, "probe", "25")
+    with pytest.raises(MeasurementError):
+        model_bench.simulate("probe", *arguments, 8)
+    model_deck(root, "probe", "garbled")
+    with pytest.raises(MeasurementError):
+        model_bench.simulate("probe", *arguments, 25)
+
+
+def test_fit_window_follows_the_range():
+    for range_mev, feedback in ((8, 0.32e-12), (25, 1e-12), (40, 1.6e-12)):
+        upper, lower = model.fit_window(channel(gain=1 / feedback, range_mev=range_mev))
+        assert upper == pytest.approx(0.9 * range_mev * MEV_CHARGE / feedback, rel=1e-9)
+        assert 0.85 < upper < 1.0
+        assert lower == pytest.approx(0.072)
+
+
+def test_pulse_parameters_scale_the_pulse_with_the_range(tmp_path):
+    gain = 1 / 0.32e-12
+    time = np.arange(0, 301e-6, 10e-9)
+    since = np.clip(time - model_bench.PULSE_AT, 0, None)
+    height = gain * 1.6 * MEV_CHARGE
+    out = 2.3 - height * (time >= model_bench.PULSE_AT) * np.exp(-since / 20e-6)
+    write(tmp_path, "return.txt", "time v(out)\n" + "\n".join(f"{t:.9e} {o:.9e}" for t, o in zip(time, out)) + "\n")
+    edge_time = np.arange(0, 0.25e-6, 0.1e-9)
+    edge = 2.3 - np.clip((edge_time - model_bench.EDGE_AT) * 70e6, 0, 1.1)
+    write(tmp_path, "edge.txt", "time v(out)\n" + "\n".join(f"{t:.9e} {o:.9e}" for t, o in zip(edge_time, edge)) + "\n")
+    pulse_time, shape, slew = model_bench.pulse_parameters(str(tmp_path), gain, 8)
+    assert shape.max() == pytest.approx(1.0, rel=1e-3)
+    assert slew == pytest.approx(70e6, rel=1e-3)
+    # read as the 25 MeV range the pulse is a third of its ideal height
+    with pytest.raises(MeasurementError):
+        model_bench.pulse_parameters(str(tmp_path), gain, 25)
+    (tmp_path / "edge.txt").unlink()
+    with pytest.raises(MeasurementError):
+        model_bench.pulse_parameters(str(tmp_path), gain, 8)
+
+
+def detector_tables(folder, reference, offset):
+    """A detector that triggers 1.24 V and releases 36 mV below a reference that sits offset above the probe's idle."""
+    idle = 2.3
+    time = np.arange(0, 22e-6, 5e-9)
+    probe = idle - np.clip((time - 0.2e-6) * 0.1e6, 0, idle - 0.2)
+    trigger_at = 0.2e-6 + 1.24 / 0.1e6
+    columns = {"time": time, "v(probe)": probe, "v(reset)": 3.3 * (time > trigger_at), reference: probe * 0 + idle + offset}
+    write(folder, "trigger_level.txt", table_text(columns))
+    time = np.arange(0, 0.5e-6, 0.2e-9)
+    probe = idle - np.clip((time - 0.2e-6) * 70e6, 0, 2.1)
+    write(folder, "trigger_delay.txt", table_text({"time": time, "v(probe)": probe,
+                                                    "v(reset)": 3.3 * (time > 0.2e-6 + 1.24 / 70e6 + 10e-9)}))
+    time = np.arange(0, 12e-6, 2e-9)
+    probe = np.minimum(0.2 + np.clip((time - 1e-6) * 0.02e6 * 10, 0, None), idle + 0.05)
+    release_at = 1e-6 + (idle - 0.036 - 0.2) / 0.2e6
+    write(folder, "release_level.txt", table_text({"time": time, "v(probe)": probe,
+                                                    "v(reset)": 3.3 * (time < release_at), reference: probe * 0 + idle + offset}))
+    time = np.arange(0, 2.5e-6, 0.5e-9)
+    probe = np.minimum(0.2 + np.clip((time - 0.5e-6) * 1.2e6, 0, None), idle + 0.05)
+    release_at = 0.5e-6 + (idle - 0.036 - 0.2) / 1.2e6
+    write(folder, "release_delay.txt", table_text({"time": time, "v(probe)": probe,
+                                                    "v(reset)": 3.3 * (time < release_at + 14e-9)}))
+
+
+def table_text(columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    return " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+
+
+def test_detector_levels_are_read_against_the_named_reference(tmp_path):
+    for reference, offset in (("v(xdut.xdetector.idle)", 0.0), ("v(xdut.vbl)", 0.01)):
+        detector_tables(tmp_path, reference, offset)
+        trigger_offset, trigger_delay, release_offset, release_delay = model_bench.detector_parameters(
+            str(tmp_path), 3.3, reference)
+        assert trigger_offset == pytest.approx(1.24 + offset, abs=1e-3)
+        assert release_offset == pytest.approx(0.036 + offset, abs=1e-3)
+        assert trigger_delay == pytest.approx(10e-9, abs=0.5e-9)
+        assert release_delay == pytest.approx(14e-9, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        model_bench.detector_parameters(str(tmp_path), 3.3, "v(xdut.xdetector.idle)")

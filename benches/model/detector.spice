@@ -5,21 +5,28 @@ FAGRE model: trigger and release levels and delays of the saturation detector
 * same devices as in every other deck, with the detector's outputs brought out. The core's
 * out is the driven probe, so the trigger divider's own unit in the core feeds div, and the
 * follower drives a load of its own. The detector reads the core's own vbl.
-.subckt detector_in_channel vdd vss in out ibias vref probe probe_reset probe_reset_b
+.subckt detector_in_channel vdd vss in out ibias vref probe probe_reset probe_reset_b range1 range0
 xbias vdd vss ibias pbias nsink ncas bias
-xcsa vdd vss in probe amp_out vbl ibias pbias nsink ncas vss vdd div csa
+xcsa vdd vss in probe amp_out vbl ibias pbias nsink ncas vss vdd div range1 range0 csa
 xfollower vdd vss amp_out out ibias follower
-xdetector vdd vss probe div vbl vref ibias probe_reset probe_reset_b saturation_detector
+xdetector vdd vss probe div vbl vref ibias probe_reset probe_reset_b range1 range0 saturation_detector
 xsink vdd vss in vref ibias vss vdd reset_sink
 cw_div div vss 10f
+cw_range1 range1 vss 20f
+cw_range0 range0 vss 20f
 .ends detector_in_channel
 
+.include $ROOT/benches/range.spice
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
 vref_source vref_source 0 0.6
 rref vref_source vref 1k
-xdut vdd 0 in out ibias vref probe reset reset_b detector_in_channel
+vrange1 range1_source 0 {range1_level*vdd}
+rrange1 range1_source range1 1k
+vrange0 range0_source 0 {range0_level*vdd}
+rrange0 range0_source range0 1k
+xdut vdd 0 in out ibias vref probe reset reset_b range1 range0 detector_in_channel
 cdet in 0 4p
 ileak 0 in 3n
 cload out 0 2p
@@ -41,11 +48,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+echo "range_mev = $&range_mev" > detector_range.txt
+
+* Levels are read against the release's reference, which the model bench sets: the held
+* idle level where the detector has one, vbl otherwise.
 
 * trigger level on a slow fall
 reset
 tran 5n 22u 0 10n
-wrdata trigger_level.txt v(probe) v(reset) v(xdut.vbl)
+wrdata trigger_level.txt v(probe) v(reset) $release_reference
 
 * trigger delay at the channel's slew rate
 alterparam fall_rate=$&fall_fast
@@ -60,7 +71,7 @@ alterparam climb_below=0.15
 alterparam climb_rate=0.02e6
 reset
 tran 10n 12u 0 10n
-wrdata release_level.txt v(probe) v(reset) v(xdut.vbl)
+wrdata release_level.txt v(probe) v(reset) $release_reference
 
 * release delay at the sink's ramp
 alterparam climb_below=1.0

@@ -10,6 +10,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 option reltol=1e-4
+echo "range_mev = $&range_mev" > event_range.txt
 
 * as in the reset bench, a 2 ns step places the release edge to about 1 ns
 save v(out) v(reset) @m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -9,13 +9,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+echo "range_mev = $&range_mev" > loop_range.txt
 
 op
 let baseline = v(out)
-let replica = v(xdut.vbl)
+let reference = $release_reference
 let input = v(in)
 echo "baseline_v = $&baseline" > operating_point.txt
-echo "vbl_v = $&replica" >> operating_point.txt
+echo "reference_v = $&reference" >> operating_point.txt
 echo "input_v = $&input" >> operating_point.txt
 
 ac dec 20 1k 1g
