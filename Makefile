@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/fagre.toml
 CORNER ?= tt
 BENCH ?= channel
+AT ?=
 
 .PHONY: setup channel sim test signoff lock crossings mf-charge layout layout-png model-run model-records rate-records mismatch-records plots
 
@@ -12,7 +13,7 @@ channel: setup layout
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 
 sim: setup layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(if $(AT),--at $(AT))
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@ FAGRE detector: trigger charge and walk, loop steps and the restore, in the chan
 
 * fixture with a stepped reference
 .include $ROOT/benches/range.spice
-.param cdet=4p vref_step=0
+.param cdet=4p leak=3n vref_step=0
 vdd vdd 0 {vdd}
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
@@ -15,7 +15,7 @@ vrange0 range0_source 0 {range0_level*vdd}
 rrange0 range0_source range0 1k
 xdut vdd 0 in out reset ibias vref range1 range0 channel
 cdet in 0 {cdet}
-ileak 0 in 3n
+ileak 0 in {leak}
 cload out 0 2p
 
 * charge: ramp_fast MeV in 5 ns, then ramp_rate MeV/s up to ramp_top MeV, or one 5 ns

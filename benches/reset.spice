@@ -45,7 +45,7 @@ foreach point 1 2 3 4 5
   if $point = 5
     set second = "@icharge_after[current]"
     save $second
-    let stop = $after_at + 2.35u * line1 / 30
+    let stop = $after_at + 1.25u + line1 * 1.1u / 30
   end
   tran 2n $&stop 0 2n
   wrdata reset_{$energy}.txt v(out) v(in) v(reset) v(xdut.amp_out) v(xdut.xcsa.mf_gate) @m.xdut.xsink.xsw.msky130_fd_pr__nfet_g5v0d10v5[id] $second

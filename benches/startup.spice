@@ -3,6 +3,7 @@ FAGRE startup: 10 us supply ramp
 
 * the fixture with a ramped supply, the range pins ramped with it
 .include $ROOT/benches/range.spice
+.param cdet=4p leak=3n
 vdd vdd 0 pwl(0 0 10u {vdd})
 ibias_source vdd ibias 10u
 rbias_shunt vdd ibias 100meg
@@ -13,8 +14,8 @@ rrange1 range1_source range1 1k
 vrange0 range0_source 0 pwl(0 0 10u {range0_level*vdd})
 rrange0 range0_source range0 1k
 xdut vdd 0 in out reset ibias vref range1 range0 channel
-cdet in 0 4p
-ileak 0 in 3n
+cdet in 0 {cdet}
+ileak 0 in {leak}
 cload out 0 2p
 
 .control

@@ -320,6 +320,7 @@ def main(argv=None):
             args.folder, args.header, args.netlist, root, float(args.vdd), range_mev)
         save_channel(channel, os.path.join(args.folder, "channel.json"))
         result = figures(channel, duration, drained, args.seed)
+        result["release_on_idle"] = int(release_reference(args.netlist) == IDLE_REFERENCE)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
