@@ -19,7 +19,7 @@ ileak 0 in {leak}
 cload out 0 2p
 
 * charge: ramp_fast MeV in 5 ns, then ramp_rate MeV/s up to ramp_top MeV, or one 5 ns
-* event of walk_energy MeV; 24 MeV, 2 MeV/us and 36 MeV in the 25 MeV range
+* event of walk_energy MeV (24 MeV, 2 MeV/us and 36 MeV in the 25 MeV range)
 .param event_at=0.2u ramp_on=0 walk_on=0 walk_energy=30
 .param ramp_fast={0.96*range_mev} ramp_rate={0.08e6*range_mev} ramp_top={1.44*range_mev}
 .param ramp_end={event_at+6n+(ramp_top-ramp_fast)/ramp_rate}

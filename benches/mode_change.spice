@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* Idle stretches take steps of up to 0.5 us; the pins' edges, the events and the resets
+* Idle stretches take steps of up to 0.5 us. The pins' edges, the events and the resets
 * bring their own breakpoints and finer steps.
 foreach change 1 2
   if $change = 2

@@ -38,6 +38,7 @@ creset_b reset_b 0 30f
 * baseline to 50 mV above it at climb_rate
 .param hold=0.2u fall_low=0.2 fall_rate=0.1e6 climb_on=0 climb_below=0.15 climb_rate=0.02e6
 .param fallen={hold+(baseline-fall_low)/fall_rate}
+.csparam climb_stop={max(2.5e-6, fallen+0.9e-6+(climb_below+0.05)/climb_rate)}
 vfall drive climb pwl(0 {baseline} {hold} {baseline} {fallen} {fall_low} 40u {fall_low})
 vclimb climb 0 pwl(0 0 {fallen+0.3u} 0 {fallen+0.6u} {climb_on*(baseline-climb_below-fall_low)} {fallen+0.6u+(climb_below+0.05)/climb_rate} {climb_on*(baseline+0.05-fall_low)})
 rdrive drive probe 100
@@ -73,11 +74,11 @@ reset
 tran 10n 12u 0 10n
 wrdata release_level.txt v(probe) v(reset) $release_reference
 
-* release delay at the sink's ramp
+* release delay at the sink's ramp, whose climb lasts up to 2 us in the 40 MeV range
 alterparam climb_below=1.0
 alterparam climb_rate=$&climb_fast
 reset
-tran 0.5n 2.5u 0 0.5n
+tran 0.5n $&climb_stop 0 0.5n
 wrdata release_delay.txt v(probe) v(reset)
 .endc
 .end
