@@ -1,3 +1,4 @@
+import heapq
 import os
 import sys
 
@@ -61,14 +62,79 @@ DAMPING_CAP = (8, 34, "amp_out", "damp")
 # filter capacitors to vss: name, size, top plate
 FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level"), ("xcg", 15, "damp_gate")]
 
-PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b", "div"]
+# dominant-pole units, top plates on amp_out: name, size, bottom plate
+COMPENSATION_CAPS = [("xcc0", 8.5, "vss"), ("xcc1", 15.8, "cc_a"), ("xcc2", 12.7, "cc_b"),
+                     ("xcc3", 12.7, "cc_c"), ("xcc4", 12.7, "cc_c"), ("xcc5", 12.7, "cc_c")]
+
+# compensation switches and the range decoder, mirrored into row A after the restoring path's tail
+RANGE_DEVICES = [
+    ("xcsa", "nmos", 4, 0.5, 1, "cc_a", "sel_a", "vss", "vss"),
+    ("xcda", "pmos", 1, 0.5, 1, "cc_a", "sel_a", "amp_out", "vdd"),
+    ("xcsb", "nmos", 4, 0.5, 1, "cc_b", "sel_b", "vss", "vss"),
+    ("xcdb", "pmos", 1, 0.5, 1, "cc_b", "sel_b", "amp_out", "vdd"),
+    ("xcsc", "nmos", 12, 0.5, 1, "cc_c", "sel_c", "vss", "vss"),
+    ("xcdc", "pmos", 1, 0.5, 1, "cc_c", "sel_c", "amp_out", "vdd"),
+    ("xna1", "pmos", 2, 0.5, 1, "nor_mid", "range1", "vdd", "vdd"),
+    ("xna2", "pmos", 2, 0.5, 1, "sel_a_b", "range0", "nor_mid", "vdd"),
+    ("xna3", "nmos", 1, 0.5, 1, "sel_a_b", "range1", "vss", "vss"),
+    ("xna4", "nmos", 1, 0.5, 1, "sel_a_b", "range0", "vss", "vss"),
+    ("xia1", "pmos", 2, 0.5, 1, "sel_a", "sel_a_b", "vdd", "vdd"),
+    ("xia2", "nmos", 1, 0.5, 1, "sel_a", "sel_a_b", "vss", "vss"),
+    ("xib1", "pmos", 2, 0.5, 1, "sel_b_b", "range1", "vdd", "vdd"),
+    ("xib2", "nmos", 1, 0.5, 1, "sel_b_b", "range1", "vss", "vss"),
+    ("xib3", "pmos", 2, 0.5, 1, "sel_b", "sel_b_b", "vdd", "vdd"),
+    ("xib4", "nmos", 1, 0.5, 1, "sel_b", "sel_b_b", "vss", "vss"),
+    ("xnc1", "pmos", 1, 0.5, 1, "sel_c_b", "range1", "vdd", "vdd"),
+    ("xnc2", "pmos", 1, 0.5, 1, "sel_c_b", "range0", "vdd", "vdd"),
+    ("xnc3", "nmos", 2, 0.5, 1, "sel_c_b", "range1", "nand_mid", "vss"),
+    ("xnc4", "nmos", 2, 0.5, 1, "nand_mid", "range0", "vss", "vss"),
+    ("xic1", "pmos", 2, 0.5, 1, "sel_c", "sel_c_b", "vdd", "vdd"),
+    ("xic2", "nmos", 1, 0.5, 1, "sel_c", "sel_c_b", "vss", "vss"),
+]
+
+# feedback array, one letter a unit and the top row first: f fixed, a b c the banks, d the
+# divider (top plate on div), x spare units shorted onto out. Every letter's centroid is the
+# centre: b holds it, c and x each hold one of a pair of mirrored triples, the rest go in pairs.
+CF_PLAN = [
+    "cacbfcf",
+    "bcfxaba",
+    "dcbcfcd",
+    "dxabacd",
+    "dcfcbcd",
+    "abacfxb",
+    "fcfbcac",
+]
+CF_UNIT = 4.32
+# between columns, which hold the via strips, and between rows
+CF_GAP = (2.0, 1.55)
+CF_BOTTOM = {"f": "out", "d": "out", "x": "out", "a": "bank_a", "b": "bank_b", "c": "bank_c"}
+# met2 slots under each row of units, bottom first; every net has its own met3 collector
+CF_SLOTS = ["out", "bank_a", "bank_b", "bank_c"]
+
+# bank switches beside the array: bank, native gate, w, nf, pmos gate, w, nf, and the array
+# row (0 at the centre) whose out and bank slots run on as the switch's rails
+BANK_SWITCHES = [
+    ("bank_c", "sel_c", 120, 12, "sel_c_b", 60, 6, -4),
+    ("bank_b", "sel_b", 72, 8, "sel_b_b", 36, 4, -1),
+    ("bank_a", "sel_a", 64, 8, "sel_a_b", 32, 4, 2),
+]
+NATIVE_L = 1
+PMOS_L = 0.5
+
+# pull-up of a deselected bank (xsda, xsdb, xsdc), w and l, beside its bank's pmos switch
+PULL_UP = (2, 0.5)
+
+PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b", "div",
+         "range1", "range0"]
 
 # channel tracks, bottom to top
 TRACKS = [
-    "vss", "in", "ncas", "fold", "fold_source", "nsink", "pbias", "ibias", "nano", "vbl",
+    "vss", "in", "ncas", "cc_a", "cc_b", "cc_c", "range1", "range0", "nor_mid", "nand_mid",
+    "fold", "fold_source", "nsink", "pbias", "ibias", "nano", "vbl",
     "replica_drain", "in_replica", "rep_gate", "nano_sink", "pullup_bias", "sink_mid", "hold",
     "pullup_mid", "level", "damp_gate", "damp_mid", "follower_drain", "switch_gate", "open_gate", "reset", "reset_b", "out",
     "mf_gate", "amp_out", "damp", "vdd", "mf_drain", "div",
+    "sel_a", "sel_a_b", "sel_b", "sel_b_b", "sel_c", "sel_c_b", "bank_a", "bank_b", "bank_c",
 ]
 WIDE_TRACKS = {"vdd": 1.2, "vss": 1.2}
 # extra space on each side of a track
@@ -165,8 +231,9 @@ def stub(net, x, y, side, width=0.4):
     stubs.append((net, x, flip(y), side, width))
 
 
-# fingers stand vertically, with the gate bar above and the source and drain rails 1 and 2 um below
-def mos_row(x0, yb, kind, w, l, nf, first="s", sd=0.5, dummy=False):
+# Fingers stand vertically, with the gate bar above and the source and drain rails 1 and 2 um
+# below, or at the heights given in rails, where each strip drops two vias onto a 0.7 um line.
+def mos_row(x0, yb, kind, w, l, nf, first="s", sd=0.5, dummy=False, rails=None):
     kinds = []
     for i in range(nf + 1):
         kinds.append(first if i % 2 == 0 else ("d" if first == "s" else "s"))
@@ -195,15 +262,16 @@ def mos_row(x0, yb, kind, w, l, nf, first="s", sd=0.5, dummy=False):
             box("li", a - 0.125, yb - 1.1, b + 0.125, yb - 0.6)
             for c in (a, b):
                 box("li", c - 0.125, yb - 1.1, c + 0.125, yb + 0.1)
-    rails = {"s": yb - 1.0, "d": yb - 2.0}
+    reach = 0.25 if rails is None else 0.35
+    rails = rails or {"s": yb - 1.0, "d": yb - 2.0}
     for c, k in zip(centers, kinds):
         cuts("licon", c - 0.085, yb + 0.1, c + 0.085, yb + w - 0.1, 0.17, 0.17)
         box("li", c - 0.125, yb + 0.02, c + 0.125, yb + w - 0.02)
         if k == "x":
             continue
         cuts("mcon", c - 0.085, yb + 0.1, c + 0.085, yb + w - 0.1, 0.17, 0.19)
-        box("met1", c - 0.145, rails[k] - 0.25, c + 0.145, yb + w - 0.04)
-        box("via1", c - 0.075, rails[k] - 0.075, c + 0.075, rails[k] + 0.075)
+        box("met1", c - 0.145, rails[k] - reach, c + 0.145, yb + w - 0.04)
+        cuts("via1", c - 0.075, rails[k] - reach + 0.1, c + 0.075, rails[k] + reach - 0.1, 0.15, 0.17)
     strips = {k: [c for c, kk in zip(centers, kinds) if kk == k] for k in "sd"}
     return {"left": x0, "right": right, "bar": bar, "rails": rails, "strips": strips,
             "top": yb + w + 1.0, "bottom": yb - 2.25}
@@ -305,7 +373,7 @@ def mim_unit(x, y, size):
 
 
 # columns by rows of units inside a ring of dummy units on vss, all connections leaving on the lower side
-def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, rows=2, divider=None):
+def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, rows=2):
     low = "met3" if side == "b" else "met1"
     pitch = size + gap
     margin = 1.5
@@ -323,44 +391,15 @@ def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, r
     centres = {}
     for i in range(columns + 2):
         for j in range(rows + 2):
-            cx, cy = mim_unit(ux[i], uy[j], size)
-            centres[i, j] = (cx, cy)
-            if 1 <= i <= columns and 1 <= j <= rows:
-                continue
-            # dummy top plate tied to the frame at the outer margin
-            if j == 0:
-                land = (cx - 0.25, y0 + 0.3, cx + 0.25, y0 + 0.8)
-            elif j == rows + 1:
-                land = (cx - 0.25, y2 - 0.8, cx + 0.25, y2 - 0.3)
-            elif i == 0:
-                land = (x0 + 0.3, cy - 0.25, x0 + 0.8, cy + 0.25)
-            else:
-                land = (x2 - 0.8, cy - 0.25, x2 - 0.3, cy + 0.25)
-            box("met4", min(cx - 0.25, land[0]), min(cy - 0.25, land[1]), max(cx + 0.25, land[2]), max(cy + 0.25, land[3]))
-            via_stack(*land, "met3", "met4")
+            centres[i, j] = mim_unit(ux[i], uy[j], size)
+            if not (1 <= i <= columns and 1 <= j <= rows):
+                tie_dummy(*centres[i, j], i, j, columns + 1, rows + 1, (x0, y0, x2, y2))
     middle = columns // 2
     xc = (ux[middle] + size + ux[middle + 1]) / 2
     yc = uy[1] + (rows * pitch - gap) / 2
     exit_y = y0 - 3.0
-    if divider is None:
-        for j in range(1, rows + 1):
-            box("met4", centres[1, j][0], centres[1, j][1] - 0.25, centres[columns, j][0], centres[1, j][1] + 0.25)
-    else:
-        # top plates beside the divider joined over the gap above the row, clear of its own strap
-        row_y = centres[1, 1][1]
-        band = uy[1] + size + gap / 2
-        right = centres[middle + 2, 1][0]
-        box("met4", centres[1, 1][0], row_y - 0.25, xc + 0.25, row_y + 0.25)
-        box("met4", right - 0.25, row_y - 0.25, centres[columns, 1][0], row_y + 0.25)
-        box("met4", xc - 0.25, row_y, xc + 0.25, band + 0.25)
-        box("met4", xc - 0.25, band - 0.25, right + 0.25, band + 0.25)
-        box("met4", right - 0.25, row_y, right + 0.25, band + 0.25)
-        # divider top plate leaves through the gap on its other side
-        divider_x = xc + pitch
-        box("met4", centres[middle + 1, 1][0], row_y - 0.25, divider_x + 0.25, row_y + 0.25)
-        box("met4", divider_x - 0.25, exit_y, divider_x + 0.25, row_y + 0.25)
-        via_stack(divider_x - 0.5, exit_y, divider_x + 0.5, exit_y + 1.0, low, "met4")
-        stub(divider, divider_x, exit_y + 0.5, side)
+    for j in range(1, rows + 1):
+        box("met4", centres[1, j][0], centres[1, j][1] - 0.25, centres[columns, j][0], centres[1, j][1] + 0.25)
     # top plate leaves through the gap between the two lower dummies
     box("met4", xc - 0.25, exit_y, xc + 0.25, centres[1, rows][1] + 0.25)
     via_stack(xc - 0.5, exit_y, xc + 0.5, exit_y + 1.0, low, "met4")
@@ -379,6 +418,206 @@ def mim_array(x0, y0, size, top_net, bottom_net, side="b", gap=3.0, columns=2, r
         via_stack(vx - 0.5, exit_y, vx + 0.5, exit_y + 1.0, "met1", "met3")
     stub("vss", vx, exit_y + 0.5, side)
     return x2
+
+
+# dummy top plate tied to the frame at the outer margin
+def tie_dummy(cx, cy, i, j, last_i, last_j, frame):
+    x0, y0, x2, y2 = frame
+    if j == 0:
+        land = (cx - 0.25, y0 + 0.3, cx + 0.25, y0 + 0.8)
+    elif j == last_j:
+        land = (cx - 0.25, y2 - 0.8, cx + 0.25, y2 - 0.3)
+    elif i == 0:
+        land = (x0 + 0.3, cy - 0.25, x0 + 0.8, cy + 0.25)
+    else:
+        land = (x2 - 0.8, cy - 0.25, x2 - 0.3, cy + 0.25)
+    box("met4", min(cx - 0.25, land[0]), min(cy - 0.25, land[1]), max(cx + 0.25, land[2]), max(cy + 0.25, land[3]))
+    via_stack(*land, "met3", "met4")
+
+
+# Neighbouring units joined on met4 through their top plates, vertical steps first because a
+# horizontal one crosses a bottom plate's via strip.
+def strap_tree(units, root):
+    joined, edges, queue = {root}, [], []
+
+    def reach(unit):
+        for (di, dj), cost in (((0, 1), 1), ((0, -1), 1), ((1, 0), 2), ((-1, 0), 2)):
+            other = (unit[0] + di, unit[1] + dj)
+            if other in units and other not in joined:
+                heapq.heappush(queue, (cost, other, unit))
+
+    reach(root)
+    while queue:
+        cost, unit, parent = heapq.heappop(queue)
+        if unit not in joined:
+            joined.add(unit)
+            edges.append((parent, unit))
+            reach(unit)
+    if joined != set(units):
+        sys.exit("the array's top plates on in are not all joined")
+    return edges
+
+
+# Cf, the divider and the spares inside a ring of dummies. Each unit has its own bottom plate
+# with a via strip on its right, dropping onto its net's slot under the row; the slots run right
+# to one met3 collector for each net. Magic counts all met4 over a bottom plate as wiring, capm
+# or not, so the top plates are contacted at their edges and wired across the gaps.
+def cf_array(x0, y0):
+    size, margin, strip = CF_UNIT, 1.5, 0.55
+    column_gap, row_gap = CF_GAP
+    half = len(CF_PLAN) // 2
+    span = range(-half - 1, half + 2)
+    x2 = x0 + 2 * margin + len(span) * (size + column_gap) - column_gap
+    y2 = y0 + 2 * margin + len(span) * (size + row_gap) - row_gap
+    ux = {i: x0 + margin + (i + half + 1) * (size + column_gap) for i in span}
+    uy = {j: y0 + margin + (j + half + 1) * (size + row_gap) for j in span}
+    exit_y = y0 - 3.0
+
+    def slot_y(j, net):
+        return uy[j] + 0.35 + 1.05 * CF_SLOTS.index(net)
+
+    def gap_x(i):
+        return ux[i] + size + column_gap / 2
+
+    # A single via3 just inside the edge: a second one adds 0.05 fF of wiring on in for every
+    # contact, and each unit already has its own.
+    def contact(unit, side):
+        i, j = unit
+        x, y = ux[i] + size / 2, uy[j] + size / 2
+        inset = size / 2 - 0.25
+        x += {"left": -inset, "right": inset}.get(side, 0)
+        y += {"bottom": -inset, "top": inset}.get(side, 0)
+        box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        return x, y
+
+    def wire(*points):
+        for (ax, ay), (bx, by) in zip(points, points[1:]):
+            box("met4", min(ax, bx) - 0.165, min(ay, by) - 0.165, max(ax, bx) + 0.165, max(ay, by) + 0.165)
+
+    # frame under the dummy ring, open where the top plates leave
+    kinds = {}
+    for j in span:
+        for i in span:
+            if max(abs(i), abs(j)) > half:
+                centre = mim_unit(ux[i], uy[j], size)
+                tie_dummy(*centre, i + half + 1, j + half + 1, 2 * half + 2, 2 * half + 2, (x0, y0, x2, y2))
+            else:
+                kinds[i, j] = CF_PLAN[half - j][i + half]
+                box("capm", ux[i], uy[j], ux[i] + size, uy[j] + size)
+    inner = (ux[-half] - column_gap + 0.14, uy[-half] - row_gap + 0.14, ux[half + 1] - 0.14, uy[half + 1] - 0.14)
+    box("met3", x0, inner[3], x2, y2)
+    box("met3", x0, y0, inner[0], y2)
+    box("met3", inner[2], y0, x2, y2)
+    exits = [gap_x(-half - 1), gap_x(0), gap_x(half)]
+    edges = [x0] + [edge for x in exits for edge in (x - column_gap / 2 + 0.14, x + column_gap / 2 - 0.14)] + [x2]
+    for left, right in zip(edges[::2], edges[1::2]):
+        box("met3", left, y0, right, inner[1])
+    for x in (x0 + 1.0, gap_x(-2), gap_x(1)):
+        box("met3", x - 0.5, exit_y, x + 0.5, y0 + 1.0)
+        stub("vss", x, exit_y + 0.5, "b")
+
+    # bottom plates and their slots
+    slots = {}
+    for (i, j), kind in kinds.items():
+        net = CF_BOTTOM[kind]
+        box("met3", ux[i] - 0.14, uy[j] - 0.14, ux[i] + size + strip, uy[j] + size + 0.14)
+        via_x = ux[i] + size + 0.3
+        y = slot_y(j, net)
+        box("via2", via_x - 0.1, y - 0.1, via_x + 0.1, y + 0.1)
+        slots.setdefault((j, net), []).append(via_x)
+        if kind == "x":
+            # spare top plate onto its own bottom plate
+            x, y = contact((i, j), "right")
+            wire((x, y), (via_x, y))
+            box("via3", via_x - 0.1, y - 0.1, via_x + 0.1, y + 0.1)
+    for bank, *sizes, row in BANK_SWITCHES:
+        for net in ("out", bank):
+            slots.setdefault((row, net), [])
+
+    # collectors
+    width, space = 1.5, 0.6
+    collector = {net: x2 + 0.8 + width / 2 + k * (width + space) for k, net in enumerate(CF_SLOTS)}
+    for (j, net), xs in slots.items():
+        y = slot_y(j, net)
+        xc = collector[net]
+        box("met2", min(xs + [xc]) - 0.3, y - 0.35, xc + width / 2, y + 0.35)
+        via_stack(xc - width / 2, y - 0.35, xc + width / 2, y + 0.35, "met2", "met3")
+    for net, xc in collector.items():
+        top_y = max(slot_y(j, other) for j, other in slots if other == net)
+        box("met3", xc - width / 2, exit_y, xc + width / 2, top_y + 0.35)
+        stub(net, xc, exit_y + 0.5, "b", width=1.0)
+
+    # top plates on in, leaving from the root's lower edge through the frame
+    units = {unit for unit, kind in kinds.items() if kind in "fabc"}
+    root = (0, -half)
+    for a, b in strap_tree(units, root):
+        if a[0] == b[0]:
+            lower, upper = sorted((a, b), key=lambda unit: unit[1])
+            wire(contact(lower, "top"), contact(upper, "bottom"))
+        else:
+            left, right = sorted((a, b))
+            wire(contact(left, "right"), contact(right, "left"))
+    x, y = contact(root, "bottom")
+    band = uy[-half] - row_gap / 2
+    wire((x, y), (x, band), (gap_x(0), band), (gap_x(0), exit_y + 0.5))
+    via_stack(gap_x(0) - 0.5, exit_y, gap_x(0) + 0.5, exit_y + 1.0, "met3", "met4")
+    stub("in", gap_x(0), exit_y + 0.5, "b")
+
+    # divider top plates, one wire down each side gap
+    for side, column, edge in ((-1, -half, "left"), (1, half, "right")):
+        rows = [j for (i, j), kind in kinds.items() if kind == "d" and i == column]
+        wire_x = gap_x(column + min(side, 0))
+        for j in rows:
+            x, y = contact((column, j), edge)
+            wire((x, y), (wire_x, y))
+        wire((wire_x, exit_y + 0.5), (wire_x, uy[max(rows)] + size / 2))
+        via_stack(wire_x - 0.5, exit_y, wire_x + 0.5, exit_y + 1.0, "met3", "met4")
+        stub("div", wire_x, exit_y + 0.5, "b")
+    return collector, slot_y, uy
+
+
+# Each bank's native and pmos switches stand in one row just above the array row whose out and
+# bank slots run on as their rails, the natives in a substrate ring and the pmos devices with
+# the bank's pull-up in a well ring beside them. The pull-up's source takes a free slot to the ring.
+def bank_switches(x, collector, slot_y, uy):
+    sd = 0.5
+
+    def width(nf, l):
+        return (nf + 1) * sd + nf * l
+
+    native_x = x + 2.5
+    native_x2 = native_x + max(width(nf, NATIVE_L) for bank, gate, w, nf, *rest in BANK_SWITCHES) + 2.5
+    pmos_x = native_x2 + 4.5
+    pull_up_x = pmos_x + max(width(nf, PMOS_L) for *rest, nf, row in BANK_SWITCHES) + 1.0
+    pmos_x2 = pull_up_x + 1.5 * len(BANK_SWITCHES) + 2.5
+    bottoms, tops = [], []
+    for k, (bank, native_gate, native_w, native_nf, pmos_gate, pmos_w, pmos_nf, row) in enumerate(BANK_SWITCHES):
+        rails = {"s": slot_y(row, "out"), "d": slot_y(row, bank)}
+        yb = uy[row] + CF_UNIT + 0.3
+        native = mos_row(native_x, yb, "nvt", native_w / native_nf, NATIVE_L, native_nf, rails=rails)
+        pmos = mos_row(pmos_x, yb, "pmos", pmos_w / pmos_nf, PMOS_L, pmos_nf, rails=rails)
+        free = slot_y(row, next(net for net in CF_SLOTS if net not in ("out", bank)))
+        pull_up = mos_row(pull_up_x + 1.5 * k, yb, "pmos", *PULL_UP, 1, first="d", rails={"d": rails["d"], "s": free})
+        box("met2", collector["out"], rails["s"] - 0.35, pmos["right"] + 0.1, rails["s"] + 0.35)
+        box("met2", collector[bank], rails["d"] - 0.35, pull_up["strips"]["d"][0] + 0.3, rails["d"] + 0.35)
+        box("met2", pull_up["strips"]["s"][0] - 0.3, free - 0.35, pmos_x2 - 0.05, free + 0.35)
+        cuts("mcon", pmos_x2 - 0.385, free - 0.085, pmos_x2 - 0.215, free + 0.085, 0.17, 0.19)
+        box("met1", pmos_x2 - 0.55, free - 0.3, pmos_x2 - 0.05, free + 0.3)
+        box("via1", pmos_x2 - 0.375, free - 0.075, pmos_x2 - 0.225, free + 0.075)
+        # gate stubs drop past the rows below, each in its own column
+        for drawn, gate, x_gate in ((native, native_gate, native_x + 1.0 + 1.5 * k),
+                                    (pmos, pmos_gate, pmos_x + 0.75 + 1.5 * k),
+                                    (pull_up, native_gate, (pull_up["bar"][0] + pull_up["bar"][2]) / 2)):
+            bar = drawn["bar"]
+            via_stack(x_gate - 0.25, bar[1], x_gate + 0.25, bar[3], "met1", "met3")
+            stub(gate, x_gate, (bar[1] + bar[3]) / 2, "b")
+        bottoms.append(uy[row])
+        tops.append(native["top"])
+    low, high = min(bottoms) - 0.8, max(tops) + 1.5
+    ring(x, low, native_x2, high, "p", pins=[("vss", x + 1.0, "b")])
+    ring(native_x2 + 2.0, low, pmos_x2, high, "n", pins=[("vdd", native_x2 + 3.0, "b")])
+    return pmos_x2 + 0.5
 
 
 def single_mim(x0, y0, size, top_net, bottom_net):
@@ -532,18 +771,19 @@ poly_resistor(x, yb, 25, 61, "fold_source", "vss")
 x = x + 61 + 8.0
 
 # dominant-pole capacitor
-x = single_mim(x, yb, 22, "amp_out", "vss") + 5.0
+for name, size, net in COMPENSATION_CAPS:
+    x = single_mim(x, yb, size, "amp_out", net) + 5.0
 
 # bias filters
 for name, size, net in FILTER_CAPS:
     x = single_mim(x, yb, size, net, "vss") + 5.0
 
-# tail of the restoring path, hung from the top of row A
+# tail of the restoring path and the range devices, hung from the top of row A
 names = [device[0] for device in SMALL_DEVICES]
 leading = names.index(RING_AFTER) + 1
 tail = names.index(ROW_A_FROM)
 mirror[0] = max(s[2] for s in stubs if s[3] == "a")
-x = small_devices(x, mirror[0], SMALL_DEVICES[tail:], side="a")
+x = small_devices(x, mirror[0], SMALL_DEVICES[tail:] + RANGE_DEVICES, side="a")
 mirror[0] = None
 
 # channel above row A
@@ -559,10 +799,8 @@ for net in TRACKS:
 row_b = y + 2.0
 
 # row B, above the channel
-x = 2.0
-# Cf and the divider share one row of five units inside the dummy ring, the divider in the
-# middle. It then sits on Cf's centroid, and every unit has a unit of the same size on each side.
-x = mim_array(x, row_b + 4.0, 11, "in", "out", columns=5, rows=1, divider="div") + 4.0
+collector, slot_y, unit_y = cf_array(2.0, row_b + 4.0)
+x = bank_switches(max(collector.values()) + 1.5, collector, slot_y, unit_y) + 3.0
 
 # switches and the matched pairs
 x = small_devices(x, row_b, SMALL_DEVICES[:leading]) + 1.0
