@@ -63,10 +63,11 @@ DAMPING_CAP = (8, 34, "amp_out", "damp")
 FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level"), ("xcg", 15, "damp_gate")]
 
 # dominant-pole units, top plates on amp_out: name, size, bottom plate
-COMPENSATION_CAPS = [("xcc0", 8.5, "vss"), ("xcc1", 15.8, "cc_a"), ("xcc2", 12.7, "cc_b"),
+COMPENSATION_CAPS = [("xcc1", 16.1, "cc_a"), ("xcc2", 14, "cc_b"),
                      ("xcc3", 12.7, "cc_c"), ("xcc4", 12.7, "cc_c"), ("xcc5", 12.7, "cc_c")]
 
-# compensation switches and the range decoder, mirrored into row A after the restoring path's tail
+# compensation switches and the range decoder, mirrored into row A after the restoring path's
+# tail up to RANGE_ROW_B_FROM, which with the devices after it ends row B and evens the rows
 RANGE_DEVICES = [
     ("xcsa", "nmos", 4, 0.5, 1, "cc_a", "sel_a", "vss", "vss"),
     ("xcda", "pmos", 1, 0.5, 1, "cc_a", "sel_a", "amp_out", "vdd"),
@@ -91,18 +92,19 @@ RANGE_DEVICES = [
     ("xic1", "pmos", 2, 0.5, 1, "sel_c", "sel_c_b", "vdd", "vdd"),
     ("xic2", "nmos", 1, 0.5, 1, "sel_c", "sel_c_b", "vss", "vss"),
 ]
+RANGE_ROW_B_FROM = "xib1"
 
 # feedback array, one letter a unit and the top row first: f fixed, a b c the banks, d the
 # divider (top plate on div), x spare units shorted onto out. Every letter's centroid is the
-# centre: b holds it, c and x each hold one of a pair of mirrored triples, the rest go in pairs.
+# centre: b holds it, c and f each hold one of a pair of mirrored triples, the rest go in pairs.
 CF_PLAN = [
-    "cacbfcf",
-    "bcfxaba",
-    "dcbcfcd",
-    "dxabacd",
-    "dcfcbcd",
-    "abacfxb",
-    "fcfbcac",
+    "cxfacac",
+    "bccfbfb",
+    "dabaxcd",
+    "dfcbccd",
+    "dcxabad",
+    "bfbccfb",
+    "cacafxc",
 ]
 CF_UNIT = 4.32
 # between columns, which hold the via strips, and between rows
@@ -111,18 +113,20 @@ CF_BOTTOM = {"f": "out", "d": "out", "x": "out", "a": "bank_a", "b": "bank_b", "
 # met2 slots under each row of units, bottom first; every net has its own met3 collector
 CF_SLOTS = ["out", "bank_a", "bank_b", "bank_c"]
 
-# bank switches beside the array: bank, native gate, w, nf, pmos gate, w, nf, and the array
-# row (0 at the centre) whose out and bank slots run on as the switch's rails
+# bank switches beside the array: bank, native gate, w, nf, pmos gate, w, nf, the pull-up's
+# w and nf (its gate is the native's), and the array row (0 at the centre) whose out and bank
+# slots run on as the switch's rails
 BANK_SWITCHES = [
-    ("bank_c", "sel_c", 120, 12, "sel_c_b", 60, 6, -4),
-    ("bank_b", "sel_b", 72, 8, "sel_b_b", 36, 4, -1),
-    ("bank_a", "sel_a", 64, 8, "sel_a_b", 32, 4, 2),
+    ("bank_c", "sel_c", 150, 15, "sel_c_b", 120, 12, 20, 4, -4),
+    ("bank_b", "sel_b", 90, 9, "sel_b_b", 72, 8, 20, 4, -1),
+    ("bank_a", "sel_a", 80, 8, "sel_a_b", 64, 8, 20, 4, 2),
 ]
 NATIVE_L = 1
 PMOS_L = 0.5
 
-# pull-up of a deselected bank (xsda, xsdb, xsdc), w and l, beside its bank's pmos switch
-PULL_UP = (2, 0.5)
+# load: groups, rows and fingers a row. Five fingers a row keep every p-diffusion within
+# 15 um of its group's well ring (latch-up rule LU.3).
+LOAD = (4, 2, 5)
 
 PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink", "ncas", "reset", "reset_b", "div",
          "range1", "range0"]
@@ -479,8 +483,7 @@ def cf_array(x0, y0):
     def gap_x(i):
         return ux[i] + size + column_gap / 2
 
-    # A single via3 just inside the edge: a second one adds 0.05 fF of wiring on in for every
-    # contact, and each unit already has its own.
+    # one via3 just inside the edge, because a second one adds about 0.05 fF of wiring on in
     def contact(unit, side):
         i, j = unit
         x, y = ux[i] + size / 2, uy[j] + size / 2
@@ -495,7 +498,7 @@ def cf_array(x0, y0):
         for (ax, ay), (bx, by) in zip(points, points[1:]):
             box("met4", min(ax, bx) - 0.165, min(ay, by) - 0.165, max(ax, bx) + 0.165, max(ay, by) + 0.165)
 
-    # frame under the dummy ring, open where the top plates leave
+    # units
     kinds = {}
     for j in span:
         for i in span:
@@ -505,6 +508,8 @@ def cf_array(x0, y0):
             else:
                 kinds[i, j] = CF_PLAN[half - j][i + half]
                 box("capm", ux[i], uy[j], ux[i] + size, uy[j] + size)
+
+    # frame under the dummy ring, open where the top plates leave
     inner = (ux[-half] - column_gap + 0.14, uy[-half] - row_gap + 0.14, ux[half + 1] - 0.14, uy[half + 1] - 0.14)
     box("met3", x0, inner[3], x2, y2)
     box("met3", x0, y0, inner[0], y2)
@@ -587,33 +592,38 @@ def bank_switches(x, collector, slot_y, uy):
         return (nf + 1) * sd + nf * l
 
     native_x = x + 2.5
-    native_x2 = native_x + max(width(nf, NATIVE_L) for bank, gate, w, nf, *rest in BANK_SWITCHES) + 2.5
+    native_x2 = native_x + max(width(switch[3], NATIVE_L) for switch in BANK_SWITCHES) + 2.5
     pmos_x = native_x2 + 4.5
-    pull_up_x = pmos_x + max(width(nf, PMOS_L) for *rest, nf, row in BANK_SWITCHES) + 1.0
-    pmos_x2 = pull_up_x + 1.5 * len(BANK_SWITCHES) + 2.5
+    pull_up_x = pmos_x + max(width(switch[6], PMOS_L) for switch in BANK_SWITCHES) + 1.0
+    pmos_x2 = pull_up_x + max(width(switch[8], PMOS_L) for switch in BANK_SWITCHES) + 2.5
     bottoms, tops = [], []
-    for k, (bank, native_gate, native_w, native_nf, pmos_gate, pmos_w, pmos_nf, row) in enumerate(BANK_SWITCHES):
+    for k, switch in enumerate(BANK_SWITCHES):
+        bank, native_gate, native_w, native_nf, pmos_gate, pmos_w, pmos_nf, pull_up_w, pull_up_nf, row = switch
         rails = {"s": slot_y(row, "out"), "d": slot_y(row, bank)}
         yb = uy[row] + CF_UNIT + 0.3
         native = mos_row(native_x, yb, "nvt", native_w / native_nf, NATIVE_L, native_nf, rails=rails)
         pmos = mos_row(pmos_x, yb, "pmos", pmos_w / pmos_nf, PMOS_L, pmos_nf, rails=rails)
         free = slot_y(row, next(net for net in CF_SLOTS if net not in ("out", bank)))
-        pull_up = mos_row(pull_up_x + 1.5 * k, yb, "pmos", *PULL_UP, 1, first="d", rails={"d": rails["d"], "s": free})
+        pull_up = mos_row(pull_up_x, yb, "pmos", pull_up_w / pull_up_nf, PMOS_L, pull_up_nf, first="d",
+                          rails={"d": rails["d"], "s": free})
         box("met2", collector["out"], rails["s"] - 0.35, pmos["right"] + 0.1, rails["s"] + 0.35)
-        box("met2", collector[bank], rails["d"] - 0.35, pull_up["strips"]["d"][0] + 0.3, rails["d"] + 0.35)
-        box("met2", pull_up["strips"]["s"][0] - 0.3, free - 0.35, pmos_x2 - 0.05, free + 0.35)
+        box("met2", collector[bank], rails["d"] - 0.35, max(pull_up["strips"]["d"]) + 0.3, rails["d"] + 0.35)
+        box("met2", min(pull_up["strips"]["s"]) - 0.3, free - 0.35, pmos_x2 - 0.05, free + 0.35)
         cuts("mcon", pmos_x2 - 0.385, free - 0.085, pmos_x2 - 0.215, free + 0.085, 0.17, 0.19)
         box("met1", pmos_x2 - 0.55, free - 0.3, pmos_x2 - 0.05, free + 0.3)
         box("via1", pmos_x2 - 0.375, free - 0.075, pmos_x2 - 0.225, free + 0.075)
         # gate stubs drop past the rows below, each in its own column
         for drawn, gate, x_gate in ((native, native_gate, native_x + 1.0 + 1.5 * k),
                                     (pmos, pmos_gate, pmos_x + 0.75 + 1.5 * k),
-                                    (pull_up, native_gate, (pull_up["bar"][0] + pull_up["bar"][2]) / 2)):
+                                    (pull_up, native_gate, pull_up_x + 0.75 + 1.5 * k)):
             bar = drawn["bar"]
             via_stack(x_gate - 0.25, bar[1], x_gate + 0.25, bar[3], "met1", "met3")
             stub(gate, x_gate, (bar[1] + bar[3]) / 2, "b")
         bottoms.append(uy[row])
-        tops.append(native["top"])
+        tops.append(max(native["top"], pmos["top"]))
+    spans = sorted(zip(bottoms, tops))
+    if any(upper[0] < lower[1] + 0.3 for lower, upper in zip(spans, spans[1:])):
+        sys.exit("bank switch rows overlap; move them to other array rows")
     low, high = min(bottoms) - 0.8, max(tops) + 1.5
     ring(x, low, native_x2, high, "p", pins=[("vss", x + 1.0, "b")])
     ring(native_x2 + 2.0, low, pmos_x2, high, "n", pins=[("vdd", native_x2 + 3.0, "b")])
@@ -755,10 +765,12 @@ p3 = (x - 2.5, xm3["bottom"] - 1.5, xm3["right"] + 2.5, xm3["top"] + 1.5)
 ring(*p3, "p", pins=[("vss", x + 2.0, "a")])
 
 
-# load, two mirrored rows in its own well
-x = p3[2] + 5.0
-n5 = centroid_group(x, yb, "pmos", 20, 4, 2, 5, "amp_out", "pbias", "vdd")
-ring(*n5, "n", pins=[("vdd", x + 2.0, "a")])
+# load, groups of two mirrored rows, their well rings abutting
+n5 = (0, 0, p3[2] + 2.5)
+for group in range(LOAD[0]):
+    x = n5[2] + 2.5
+    n5 = centroid_group(x, yb, "pmos", 20, 4, *LOAD[1:], "amp_out", "pbias", "vdd")
+    ring(*n5, "n", pins=[("vdd", x + 2.0, "a")])
 
 # fold sink, five rows of five fingers
 x = n5[2] + 4.0
@@ -783,7 +795,8 @@ names = [device[0] for device in SMALL_DEVICES]
 leading = names.index(RING_AFTER) + 1
 tail = names.index(ROW_A_FROM)
 mirror[0] = max(s[2] for s in stubs if s[3] == "a")
-x = small_devices(x, mirror[0], SMALL_DEVICES[tail:] + RANGE_DEVICES, side="a")
+row_b_from = [device[0] for device in RANGE_DEVICES].index(RANGE_ROW_B_FROM)
+x = small_devices(x, mirror[0], SMALL_DEVICES[tail:] + RANGE_DEVICES[:row_b_from], side="a")
 mirror[0] = None
 
 # channel above row A
@@ -821,6 +834,9 @@ right_end = small_devices(x, row_b, SMALL_DEVICES[leading:tail])
 
 # damping capacitor above the right end of row B
 mim_row(right_end, mf_ring[3] + 4.0, *DAMPING_CAP)
+
+# rest of the decoder
+small_devices(right_end + 1.0, row_b, RANGE_DEVICES[row_b_from:])
 
 # channel tracks with the stubs that land on them
 for net in TRACKS:

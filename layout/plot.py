@@ -24,5 +24,7 @@ for layer in view.each_layer():
     if source in hidden or source[1] in (5, 16):
         layer.visible = False
 
+# the picture follows the cell's aspect, 1600 pixels wide
+bounds = view.active_cellview().layout().top_cell().dbbox()
 os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-view.save_image(png, 1200, 420)
+view.save_image(png, 1600, max(200, round(1600 * bounds.height() / bounds.width() * 1.05)))
