@@ -608,6 +608,12 @@ def bank_switches(x, collector, slot_y, uy):
                           rails={"d": rails["d"], "s": free})
         box("met2", collector["out"], rails["s"] - 0.35, pmos["right"] + 0.1, rails["s"] + 0.35)
         box("met2", collector[bank], rails["d"] - 0.35, max(pull_up["strips"]["d"]) + 0.3, rails["d"] + 0.35)
+        # past the collectors each rail widens over the slots nearest to it
+        used = [CF_SLOTS.index("out"), CF_SLOTS.index(bank)]
+        for net, own in zip(("out", bank), used):
+            nearest = [slot for slot in range(len(CF_SLOTS)) if min(used, key=lambda u: (abs(u - slot), u)) == own]
+            box("met2", max(collector.values()) + 1.25, slot_y(row, CF_SLOTS[min(nearest)]) - 0.35,
+                pmos["right"] + 0.1, slot_y(row, CF_SLOTS[max(nearest)]) + 0.35)
         box("met2", min(pull_up["strips"]["s"]) - 0.3, free - 0.35, pmos_x2 - 0.05, free + 0.35)
         cuts("mcon", pmos_x2 - 0.385, free - 0.085, pmos_x2 - 0.215, free + 0.085, 0.17, 0.19)
         box("met1", pmos_x2 - 0.55, free - 0.3, pmos_x2 - 0.05, free + 0.3)
