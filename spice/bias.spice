@@ -10,10 +10,14 @@ xb4 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=
 xb5 pbias_raw ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42 ps=42
 xb6 pbias_raw pbias_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=84 ps=84
 
+* load bias, 10 uA into a diode at the load's weak-inversion density
+xb7 load_raw ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42 ps=42
+xb8 load_raw load_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=46.4 as=46.4 pd=336 ps=336
+
 * The mirrors of the load and the fold sink multiply their reference noise by the
 * mirror ratio. Their gates are filtered at 4 kHz, below the 1 us shaper's band.
-xrf1 pbias_raw pbias vss sky130_fd_pr__res_high_po w=0.35 l=2150
-xcf1 vdd pbias sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrf1 load_raw pbias vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xcf1 vdd pbias sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ with the load's 10 pf of gate, the same 4 khz
 
 * fold sink bias, 10 uA into a 1/25 replica of the degenerated sink
 xb11 nsink_raw pbias_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=84 ps=84
@@ -30,6 +34,7 @@ xcf3 ncas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire loads
 cw_pbias_raw pbias_raw vss 10f
+cw_load_raw load_raw vss 5f
 cw_pbias pbias vss 5f
 cw_nsink_raw nsink_raw vss 5f
 cw_nsink_source nsink_source vss 3f
