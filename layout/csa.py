@@ -818,6 +818,8 @@ for net in TRACKS:
 row_b = y + 2.0
 
 # row B, above the channel
+
+# feedback array and bank switches
 collector, slot_y, unit_y = cf_array(2.0, row_b + 4.0)
 x = bank_switches(max(collector.values()) + 1.5, collector, slot_y, unit_y) + 3.0
 
