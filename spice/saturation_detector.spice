@@ -170,6 +170,59 @@ xmp2n por2 por1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 xmp3p por_b por2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xmp3n por_b por2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
+* range re-arm, about 0.6 ms
+* An edge on either range pin pulls arm_node to vdd, which presets div and shorts idle to
+* out again while out settles in the new range.
+xcarm vdd arm_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ starts high at power-up, as por_node does
+xmarm1 arm_node ibias as1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na
+xmarm2 as1 ibias as2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmarm3 as2 ibias as3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmarm4 as3 ibias as4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xmarm5 as4 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xma1p arm1 arm_node vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, slow input
+xma1n arm1 arm_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long, slow input
+xma2p arm2 arm1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma2n arm2 arm1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma3p arm_b arm2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma3n arm_b arm2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpre2 level arm_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpre
+
+* range pin edges
+* Each pin is compared with a copy delayed by about 100 ns, and either pair of series pmos
+* devices pulls arm_node up while the two differ.
+xe1p range1_b range1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1n range1_b range1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xre11 range1_b re11 vss sky130_fd_pr__res_high_po w=1 l=60 $ five units into 1 pf
+xre12 re11 re12 vss sky130_fd_pr__res_high_po w=1 l=60
+xre13 re12 re13 vss sky130_fd_pr__res_high_po w=1 l=60
+xre14 re13 re14 vss sky130_fd_pr__res_high_po w=1 l=60
+xre15 re14 range1_slow vss sky130_fd_pr__res_high_po w=1 l=60
+xce1 range1_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xe2p range1_late range1_slow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe2n range1_late range1_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe3p range1_late_b range1_late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe3n range1_late_b range1_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4a vdd range1 e1a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge
+xe4b e1a range1_late_b arm_node vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe5a vdd range1_b e1b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising edge
+xe5b e1b range1_late arm_node vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf1p range0_b range0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1n range0_b range0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xre01 range0_b re01 vss sky130_fd_pr__res_high_po w=1 l=60 $ five units into 1 pf
+xre02 re01 re02 vss sky130_fd_pr__res_high_po w=1 l=60
+xre03 re02 re03 vss sky130_fd_pr__res_high_po w=1 l=60
+xre04 re03 re04 vss sky130_fd_pr__res_high_po w=1 l=60
+xre05 re04 range0_slow vss sky130_fd_pr__res_high_po w=1 l=60
+xce0 range0_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xf2p range0_late range0_slow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf2n range0_late range0_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf3p range0_late_b range0_late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf3n range0_late_b range0_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf4a vdd range0 e0a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge
+xf4b e0a range0_late_b arm_node vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf5a vdd range0_b e0b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising edge
+xf5b e0b range0_late arm_node vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * power-on reset, about 60 us
 * The latch is set at power-up, so the sink holds the input down until out has come up
 * and the release clears it. Without it the core came up from an idle latch and settled
@@ -186,6 +239,101 @@ xms2p force set1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=
 xms2n force set1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xmforce set_b force vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outweighs the weak pull-up
 xmpre level por_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch, in the stack's well
+
+* held idle level
+* idle is out's own idle level on a MOS capacitor, the release comparator's reference. It
+* tracks out slowly through a subthreshold pmos only while out lies within the window
+* below and reset is low, so pulses, their tails beyond the window and resets leave it
+* where it was. The power-on and range timers short it to out.
+* Every device that touches idle has its well on idle, so no junction on it is biased and
+* its only DC path goes to out. With the wells on vdd the simulator's junction conductance
+* pulled idle to vdd and the operating point came up with idle frozen there.
+xci1 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight units, about 9 pf, against the comparators' kick
+xci2 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
+xci3 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
+xci4 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
+xci5 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
+xci6 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
+xci7 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
+xci8 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
+xif1 out por_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking at power-up, small so its release hardly kicks idle
+xif2 out arm_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking after a range change
+
+* slow tracking, about 3 ms
+* The replica hangs from out, so the pass device's gate sits one replica drop below idle
+* whenever it is let through, and its conductance does not depend on the leakage. Outside
+* the window the gate goes to vbl, within about 60 mv of idle, which is off and swings the
+* gate by only about 1 v. A 40 um2 pass stack with its gate swung to vdd kicked idle by 7 mv
+* through its gate-to-well capacitance.
+xir1 track_bias track_bias out out sky130_fd_pr__pfet_g5v0d10v5 w=26 l=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ replica, 62 times the pass device
+xis1 track_bias ibias ts1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ eight in series, about 5 na
+xis2 ts1 ibias ts2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xis3 ts2 ibias ts3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xis4 ts3 ibias ts4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xis5 ts4 ibias ts5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xis6 ts5 ibias ts6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xis7 ts6 ibias ts7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xis8 ts7 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
+xcib track_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ slows track_bias, so a pulse leaves the window before the gate can follow it
+xip idle track_gate out idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 80 pa saturated, 3 ns
+xitn track_bias quiet track_gate vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets the bias through while quiet
+xitp track_bias quiet_b track_gate vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets the bias through while quiet
+xito track_gate quiet vbl vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass device off
+
+* window, low edge about 5 mv under idle
+* The idle side's source sits on five resistor units in parallel, so the pair balances with
+* out below idle by the drop across them.
+xwlt wl_tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua
+xwla wl_out out wl_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ large pair, its offset against the window
+xwlb wl_idle idle wl_shift vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xwla
+xrwl1 wl_shift wl_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwl2 wl_shift wl_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwl3 wl_shift wl_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwl4 wl_shift wl_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwl5 wl_shift wl_tail vss sky130_fd_pr__res_high_po w=1 l=60
+* The mirror's diode sits on the idle side in both comparators, so the idle side's drain
+* hardly moves. With the output there, xwlb fell into triode on every pulse and its channel
+* pulled idle down by 5 mv.
+xwlm1 wl_idle wl_idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xwlm2 wl_out wl_idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xwlm1
+xwlo below_b wl_out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stage, matches the mirror
+xwls below_b ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua
+xwli1 below below_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwli2 below below_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* window, high edge about 5 mv over idle
+xwht wh_tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua
+xwha wh_out out wh_shift vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ large pair, its offset against the window
+xwhb wh_idle idle wh_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xwha
+xrwh1 wh_shift wh_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwh2 wh_shift wh_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwh3 wh_shift wh_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwh4 wh_shift wh_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xrwh5 wh_shift wh_tail vss sky130_fd_pr__res_high_po w=1 l=60
+xwhm1 wh_idle wh_idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xwhm2 wh_out wh_idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xwhm1
+xwho above wh_out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stage, matches the mirror
+xwhs above ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua
+
+* quiet while out is inside the window and reset is low
+xqn1 inside_p1 below vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn2 inside_p2 above inside_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn3 inside reset inside_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn4 inside below vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn5 inside above vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn6 inside reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* quiet follows inside about 15 us late and drops at once
+* After a reset the replica's drain junction has clamped track_bias to about 0.7 v over out,
+* and it takes some 20 us to climb back. Tracking from there ran up to 80 times too fast.
+xqd1 busy inside vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise
+xqd2 busy inside qd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqd3 qd ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 40 na
+xcqd busy vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pf
+xqi1 quiet busy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqi2 quiet busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqi3 quiet_b quiet vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqi4 quiet_b quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trigger preamplifier
 xmt3 t3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 ua tail
@@ -232,17 +380,21 @@ xmt4f t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 xmt4g t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 xmt4h t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 
-* release comparator, out against vbl with a built-in offset
-* ra carries 8 ua at the balance, 27 mv, and the body effect of xmi4b adds the rest of the 35 mv.
+* release comparator, out against idle with a built-in offset
+* ra carries 8 ua at the balance, 16 mv, and the body effect of xmi4b adds the rest of the 21 mv.
 * The first stage loads are poly to a common node, so no load threshold adds to the release spread.
 xmi4a n4a out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, out side
-xmi4b n4b vbl s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi4a
-xra1 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ six units in parallel
+xmi4b n4b idle s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi4a
+xra1 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ ten units in parallel
 xra2 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra3 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra4 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra5 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra6 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra7 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra8 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra9 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra10 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, holds cm 0.64 v below vdd
 xrc2 rc1 cm vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrla1 cm rla1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, gain 5 with a 2 ns pole
@@ -362,6 +514,46 @@ cw_set1 set1 vss 2f
 cw_set_node set_node vss 2f
 cw_t4c t4c vss 2f
 cw_tap_b tap_b vss 2f
+
+cw_range1 range1 vss 5f
+cw_range0 range0 vss 5f
+cw_arm_node arm_node vss 3f
+cw_arm1 arm1 vss 2f
+cw_arm2 arm2 vss 2f
+cw_arm_b arm_b vss 3f
+cw_range1_b range1_b vss 2f
+cw_range1_slow range1_slow vss 2f
+cw_range1_late range1_late vss 2f
+cw_range1_late_b range1_late_b vss 2f
+cw_e1a e1a vss 1f
+cw_e1b e1b vss 1f
+cw_range0_b range0_b vss 2f
+cw_range0_slow range0_slow vss 2f
+cw_range0_late range0_late vss 2f
+cw_range0_late_b range0_late_b vss 2f
+cw_e0a e0a vss 1f
+cw_e0b e0b vss 1f
+cw_idle idle vss 10f
+cw_track_bias track_bias vss 3f
+cw_track_gate track_gate vss 2f
+cw_wl_tail wl_tail vss 2f
+cw_wl_out wl_out vss 2f
+cw_wl_idle wl_idle vss 2f
+cw_wl_shift wl_shift vss 2f
+cw_below below vss 3f
+cw_below_b below_b vss 2f
+cw_wh_tail wh_tail vss 2f
+cw_wh_out wh_out vss 2f
+cw_wh_idle wh_idle vss 2f
+cw_wh_shift wh_shift vss 2f
+cw_above above vss 3f
+cw_inside_p1 inside_p1 vss 1f
+cw_inside_p2 inside_p2 vss 1f
+cw_inside inside vss 2f
+cw_busy busy vss 2f
+cw_qd qd vss 1f
+cw_quiet quiet vss 3f
+cw_quiet_b quiet_b vss 2f
 
 * resistor taps and stack nodes
 cw_r001 r001 vss 2f
@@ -497,5 +689,25 @@ cw_st13 st13 vss 1f
 cw_st14 st14 vss 1f
 cw_st15 st15 vss 1f
 cw_tf1 tf1 vss 2f
+
+cw_as1 as1 vss 2f
+cw_as2 as2 vss 2f
+cw_as3 as3 vss 2f
+cw_as4 as4 vss 2f
+cw_re11 re11 vss 2f
+cw_re12 re12 vss 2f
+cw_re13 re13 vss 2f
+cw_re14 re14 vss 2f
+cw_re01 re01 vss 2f
+cw_re02 re02 vss 2f
+cw_re03 re03 vss 2f
+cw_re04 re04 vss 2f
+cw_ts1 ts1 vss 1f
+cw_ts2 ts2 vss 1f
+cw_ts3 ts3 vss 1f
+cw_ts4 ts4 vss 1f
+cw_ts5 ts5 vss 1f
+cw_ts6 ts6 vss 1f
+cw_ts7 ts7 vss 1f
 
 .ends saturation_detector
