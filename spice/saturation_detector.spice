@@ -121,7 +121,7 @@ xrf2 tf1 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against the pair's kick
 
 * divided node, one MIM unit in the core from out onto a MOS gate
-xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19.3 l=20 nf=1 ad=5.6 as=5.6 pd=39.18 ps=39.18 $ strong inversion at 1.2 to 1.5 v, flat over the corners
+xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18.6 l=20 nf=1 ad=5.39 as=5.39 pd=37.78 ps=37.78 $ strong inversion at 1.2 to 1.5 v, flat over the corners
 
 * restore from level, 3 to 6 ms
 * The wells sit on level, so the only junction on div idles at zero bias and no leakage
