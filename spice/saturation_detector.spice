@@ -259,13 +259,13 @@ xci8 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 
 xif1 out por_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking at power-up, small so its release hardly kicks idle
 xif2 out arm_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking after a range change
 
-* slow tracking, about 3 ms
+* slow tracking, about 3.5 ms
 * The replica hangs from out, so the pass device's gate sits one replica drop below idle
 * whenever it is let through, and its conductance does not depend on the leakage. Outside
 * the window the gate goes to vbl, within about 60 mv of idle, which is off and swings the
 * gate by only about 1 v. A 40 um2 pass stack with its gate swung to vdd kicked idle by 7 mv
 * through its gate-to-well capacitance.
-xir1 track_bias track_bias out out sky130_fd_pr__pfet_g5v0d10v5 w=26 l=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ replica, 62 times the pass device
+xir1 track_bias track_bias out out sky130_fd_pr__pfet_g5v0d10v5 w=26.04 l=1 nf=62 ad=7.55 as=7.55 pd=52.66 ps=52.66 $ replica, 62 fingers as narrow as the pass device
 xis1 track_bias ibias ts1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ eight in series, about 5 na
 xis2 ts1 ibias ts2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xis3 ts2 ibias ts3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
@@ -275,7 +275,7 @@ xis6 ts5 ibias ts6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=
 xis7 ts6 ibias ts7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xis8 ts7 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xcib track_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ slows track_bias, so a pulse leaves the window before the gate can follow it
-xip idle track_gate out idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 80 pa saturated, 3 ns
+xip idle track_gate out idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 70 pa saturated, 2.6 nS near idle
 xitn track_bias quiet track_gate vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets the bias through while quiet
 xitp track_bias quiet_b track_gate vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets the bias through while quiet
 xito track_gate quiet vbl vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass device off
