@@ -244,7 +244,8 @@ xmpre level por_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as
 * idle is out's own idle level on a MOS capacitor, the release comparator's reference. It
 * tracks out slowly through a subthreshold pmos only while out lies within the window
 * below and reset is low, so pulses, their tails beyond the window and resets leave it
-* where it was. The power-on and range timers short it to out.
+* where it was. While the power-on and range timers
+* run it follows out closely.
 * Every device that touches idle has its well on idle, so no junction on it is biased and
 * its only DC path goes to out. With the wells on vdd the simulator's junction conductance
 * pulled idle to vdd and the operating point came up with idle frozen there.
@@ -256,8 +257,21 @@ xci5 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 
 xci6 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
 xci7 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
 xci8 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
-xif1 out por_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking at power-up, small so its release hardly kicks idle
-xif2 out arm_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking after a range change
+xif out fast_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ small, so its release hardly kicks idle
+
+* fast tracking while a timer runs and reset is low
+* A range change can trigger a reset. Tracking through it moved idle down with out, so the
+* release came 1 V early and Mf was left to return the rest.
+xfo1 fo1 por2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo2 timers_b arm2 fo1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo3 timers_b por2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo4 timers_b arm2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo5 fo2 timers_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo6 fast reset fo2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo7 fast timers_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo8 fast reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo9 fast_b fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo10 fast_b fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slow tracking, about 3.5 ms
 * The replica hangs from out, so the pass device's gate sits one replica drop below idle
@@ -534,6 +548,11 @@ cw_range0_late_b range0_late_b vss 2f
 cw_e0a e0a vss 1f
 cw_e0b e0b vss 1f
 cw_idle idle vss 10f
+cw_timers_b timers_b vss 2f
+cw_fast fast vss 2f
+cw_fast_b fast_b vss 2f
+cw_fo1 fo1 vss 1f
+cw_fo2 fo2 vss 1f
 cw_track_bias track_bias vss 3f
 cw_track_gate track_gate vss 2f
 cw_wl_tail wl_tail vss 2f
