@@ -157,7 +157,7 @@ xmh2 hold reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12
 
 * power-on preset of div, until out has settled
 xcpor1 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ two units hold por_node at vdd through the ramp
-xcpor2 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 0.7 ms at 8 na
+xcpor2 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1 ms at 8 na
 xmpor1 por_node ibias ps1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na
 xmpor2 ps1 ibias ps2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xmpor3 ps2 ibias ps3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
@@ -170,7 +170,7 @@ xmp2n por2 por1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 xmp3p por_b por2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xmp3n por_b por2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
-* range re-arm, about 0.6 ms
+* range re-arm, about 0.5 ms
 * An edge on either range pin pulls arm_node to vdd, which presets div and shorts idle to
 * out again while out settles in the new range.
 xcarm vdd arm_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ starts high at power-up, as por_node does
@@ -244,8 +244,7 @@ xmpre level por_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as
 * idle is out's own idle level on a MOS capacitor, the release comparator's reference. It
 * tracks out slowly through a subthreshold pmos only while out lies within the window
 * below and reset is low, so pulses, their tails beyond the window and resets leave it
-* where it was. While the power-on and range timers
-* run it follows out closely.
+* where it was. While the power-on and range timers run it follows out closely.
 * Every device that touches idle has its well on idle, so no junction on it is biased and
 * its only DC path goes to out. With the wells on vdd the simulator's junction conductance
 * pulled idle to vdd and the operating point came up with idle frozen there.
@@ -339,7 +338,7 @@ xqn6 inside reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as
 
 * quiet follows inside about 15 us late and drops at once
 * After a reset the replica's drain junction has clamped track_bias to about 0.7 v over out,
-* and it takes some 20 us to climb back. Tracking from there ran up to 80 times too fast.
+* and it takes some 20 us to climb back, during which the pass device conducts far more.
 xqd1 busy inside vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise
 xqd2 busy inside qd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqd3 qd ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 40 na
@@ -708,7 +707,6 @@ cw_st13 st13 vss 1f
 cw_st14 st14 vss 1f
 cw_st15 st15 vss 1f
 cw_tf1 tf1 vss 2f
-
 cw_as1 as1 vss 2f
 cw_as2 as2 vss 2f
 cw_as3 as3 vss 2f
