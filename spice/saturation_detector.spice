@@ -394,20 +394,13 @@ xmt4g t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 xmt4h t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 
 * release comparator, out against idle with a built-in offset
-* ra carries 8 ua at the balance, 16 mv, and the body effect of xmi4b adds the rest of the 21 mv.
+* The idle side is the narrower, so the pair balances with out about 21 mv below idle. The
+* offset grows with temperature, and the ramp's overshoot past it grows from slow_cold to
+* fast_hot, so out lands within a few mv of one level at every corner. With a resistor
+* offset out landed 8 mv low at slow_cold and 1 mv low at fast_hot.
 * The first stage loads are poly to a common node, so no load threshold adds to the release spread.
 xmi4a n4a out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, out side
-xmi4b n4b idle s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi4a
-xra1 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ ten units in parallel
-xra2 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra3 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra4 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra5 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra6 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra7 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra8 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra9 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra10 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xmi4b n4b idle t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=29 l=2 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ idle side, the ratio sets the offset
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, holds cm 0.64 v below vdd
 xrc2 rc1 cm vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrla1 cm rla1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, gain 5 with a 2 ns pole
@@ -488,7 +481,6 @@ cw_x x vss 3f
 cw_set_b set_b vss 2f
 cw_nt nt vss 2f
 cw_t4 t4 vss 2f
-cw_s4 s4 vss 2f
 cw_n4a n4a vss 2f
 cw_n4b n4b vss 2f
 cw_t5 t5 vss 2f
