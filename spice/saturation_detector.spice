@@ -157,7 +157,7 @@ xmh2 hold reset_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12
 
 * power-on preset of div, until out has settled
 xcpor1 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ two units hold por_node at vdd through the ramp
-xcpor2 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 0.7 ms at 8 na
+xcpor2 vdd por_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1 ms at 8 na
 xmpor1 por_node ibias ps1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ five in series, about 8 na
 xmpor2 ps1 ibias ps2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
 xmpor3 ps2 ibias ps3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ unit
@@ -170,7 +170,7 @@ xmp2n por2 por1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 xmp3p por_b por2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xmp3n por_b por2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
-* range re-arm, about 0.6 ms
+* range re-arm, about 0.5 ms
 * An edge on either range pin pulls arm_node to vdd, which presets div and shorts idle to
 * out again while out settles in the new range.
 xcarm vdd arm_node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ starts high at power-up, as por_node does
@@ -244,7 +244,7 @@ xmpre level por_b div level sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as
 * idle is out's own idle level on a MOS capacitor, the release comparator's reference. It
 * tracks out slowly through a subthreshold pmos only while out lies within the window
 * below and reset is low, so pulses, their tails beyond the window and resets leave it
-* where it was. The power-on and range timers short it to out.
+* where it was. While the power-on and range timers run it follows out closely.
 * Every device that touches idle has its well on idle, so no junction on it is biased and
 * its only DC path goes to out. With the wells on vdd the simulator's junction conductance
 * pulled idle to vdd and the operating point came up with idle frozen there.
@@ -256,8 +256,21 @@ xci5 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 
 xci6 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
 xci7 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
 xci8 vss idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit
-xif1 out por_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking at power-up, small so its release hardly kicks idle
-xif2 out arm_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast tracking after a range change
+xif out fast_b idle idle sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ small, so its release hardly kicks idle
+
+* fast tracking while a timer runs and reset is low
+* A range change can trigger a reset. Tracking through it moved idle down with out, so the
+* release came 1 V early and Mf was left to return the rest.
+xfo1 fo1 por2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo2 timers_b arm2 fo1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo3 timers_b por2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo4 timers_b arm2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo5 fo2 timers_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo6 fast reset fo2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfo7 fast timers_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo8 fast reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo9 fast_b fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfo10 fast_b fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slow tracking, about 3.5 ms
 * The replica hangs from out, so the pass device's gate sits one replica drop below idle
@@ -325,7 +338,7 @@ xqn6 inside reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as
 
 * quiet follows inside about 15 us late and drops at once
 * After a reset the replica's drain junction has clamped track_bias to about 0.7 v over out,
-* and it takes some 20 us to climb back. Tracking from there ran up to 80 times too fast.
+* and it takes some 20 us to climb back, during which the pass device conducts far more.
 xqd1 busy inside vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise
 xqd2 busy inside qd vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqd3 qd ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ about 40 na
@@ -381,20 +394,13 @@ xmt4g t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 xmt4h t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 
 * release comparator, out against idle with a built-in offset
-* ra carries 8 ua at the balance, 16 mv, and the body effect of xmi4b adds the rest of the 21 mv.
+* The idle side is the narrower, so the pair balances with out about 21 mv below idle. The
+* offset grows with temperature, and the ramp's overshoot past it grows from slow_cold to
+* fast_hot, so out lands within a few mv of one level at every corner. With a resistor
+* offset out landed 8 mv low at slow_cold and 1 mv low at fast_hot.
 * The first stage loads are poly to a common node, so no load threshold adds to the release spread.
 xmi4a n4a out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, out side
-xmi4b n4b idle s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmi4a
-xra1 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ ten units in parallel
-xra2 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra3 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra4 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra5 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra6 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra7 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra8 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra9 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra10 s4 t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xmi4b n4b idle t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=29 l=2 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ idle side, the ratio sets the offset
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, holds cm 0.64 v below vdd
 xrc2 rc1 cm vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrla1 cm rla1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, gain 5 with a 2 ns pole
@@ -475,7 +481,6 @@ cw_x x vss 3f
 cw_set_b set_b vss 2f
 cw_nt nt vss 2f
 cw_t4 t4 vss 2f
-cw_s4 s4 vss 2f
 cw_n4a n4a vss 2f
 cw_n4b n4b vss 2f
 cw_t5 t5 vss 2f
@@ -534,6 +539,11 @@ cw_range0_late_b range0_late_b vss 2f
 cw_e0a e0a vss 1f
 cw_e0b e0b vss 1f
 cw_idle idle vss 10f
+cw_timers_b timers_b vss 2f
+cw_fast fast vss 2f
+cw_fast_b fast_b vss 2f
+cw_fo1 fo1 vss 1f
+cw_fo2 fo2 vss 1f
 cw_track_bias track_bias vss 3f
 cw_track_gate track_gate vss 2f
 cw_wl_tail wl_tail vss 2f
@@ -689,7 +699,6 @@ cw_st13 st13 vss 1f
 cw_st14 st14 vss 1f
 cw_st15 st15 vss 1f
 cw_tf1 tf1 vss 2f
-
 cw_as1 as1 vss 2f
 cw_as2 as2 vss 2f
 cw_as3 as3 vss 2f
