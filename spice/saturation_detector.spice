@@ -121,7 +121,7 @@ xrf2 tf1 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against the pair's kick
 
 * divided node, one MIM unit in the core from out onto a MOS gate
-xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18.6 l=20 nf=1 ad=5.39 as=5.39 pd=37.78 ps=37.78 $ strong inversion at 1.2 to 1.5 v, flat over the corners
+xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18.3 l=20 nf=1 ad=5.31 as=5.31 pd=37.18 ps=37.18 $ strong inversion at 1.2 to 1.5 v, flat over the corners
 
 * restore from level, 3 to 6 ms
 * The wells sit on level, so the only junction on div idles at zero bias and no leakage
@@ -400,7 +400,38 @@ xmt4h t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 * offset out landed 8 mv low at slow_cold and 1 mv low at fast_hot.
 * The first stage loads are poly to a common node, so no load threshold adds to the release spread.
 xmi4a n4a out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, out side
-xmi4b n4b idle t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=29 l=2 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ idle side, the ratio sets the offset
+xmi4b n4b idle s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=29 l=2 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ idle side, the ratio sets the offset
+* The sink's ramp at out runs at 1.2 uA over Cf, three times as fast in the 8 MeV range,
+* where the same delay left out 40 mV beyond idle at fast_hot and the channel read its
+* 1.6 MeV events 1.4% apart. In the 8 and 16 MeV ranges resistors in the idle side's source
+* move the release about 40 and 16 mV further inside, so the charge past the release is
+* about the same share of every range.
+xra161 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ ten units, 16 mv at 8 ua, below 25 mev
+xra162 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra163 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra164 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra165 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra166 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra167 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra168 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra169 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra1610 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra81 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ seven units, 23 mv more, 8 mev only
+xra82 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra83 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra84 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra85 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra86 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xra87 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
+xsr16 s4 range1 ra_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ about 100 ohm, under 1 mv
+xsr8 ra_mid from16 t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ about 100 ohm, under 1 mv
+
+* range1 or range0
+xor1 from16 range1_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xor2 from16 range0_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xor3 from16 range1_b or_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xor4 or_mid range0_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, holds cm 0.64 v below vdd
 xrc2 rc1 cm vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xrla1 cm rla1 vss sky130_fd_pr__res_high_po w=1 l=60 $ two units, gain 5 with a 2 ns pole
@@ -481,6 +512,10 @@ cw_x x vss 3f
 cw_set_b set_b vss 2f
 cw_nt nt vss 2f
 cw_t4 t4 vss 2f
+cw_s4 s4 vss 2f
+cw_ra_mid ra_mid vss 2f
+cw_from16 from16 vss 2f
+cw_or_mid or_mid vss 1f
 cw_n4a n4a vss 2f
 cw_n4b n4b vss 2f
 cw_t5 t5 vss 2f
