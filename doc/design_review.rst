@@ -5,7 +5,8 @@ The plan was reviewed before any design work, and a second review of the plan
 added three cases. The first channel on transistors was then reviewed from its
 netlists and sign-off run (findings 11 to 18), and the plan revised after it
 once more (findings 19 to 22). The channel with its core drawn was then
-reviewed again (findings 23 to 33). Each finding is kept below with the fix that the
+reviewed again (findings 23 to 33), and the signed-off channel with the plan of its
+modes once more (findings 34 to 40). Each finding is kept below with the fix that the
 circuit carries and the testbench figure that covers it. The figures themselves
 are in the README results table, with the run that made each one.
 
@@ -397,3 +398,79 @@ unless a design note is named.
        corners); the drop stays at 36 to 61 mV, and the stretch row stays
        printed with its best figure.
      - noise shares and ``enc_e``; tail ``undershoot_pct``
+
+Review of the signed-off channel and of the modes plan
+------------------------------------------------------
+
+The signed-off channel was reviewed from a sign-off run (findings 34 and 35),
+and the plan of its modes by hand calculation (findings 36 to 40). Findings 36
+and 38 to 40 belong to negative input charge, which is not built yet and is on
+the pending list; they are kept here with the fix the plan carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - The release reads a replica of the baseline at 3 nA. At no leakage and
+       fast_hot the channel counts two errors (6.3%), and 10 us after a 250 MeV
+       release out lies 8 to 9 mV low, so a 30 MeV event then lasts 0.62 to
+       0.93% long.
+     - breaks function at no leakage and the late 30 MeV event
+     - The release compares out with a held copy of out's own idle level, about
+       21 mV inside it in the 25 and 40 MeV ranges (design note 47). The late
+       event now lies within 0.3% at every corner. At no leakage and fast_hot
+       the channel reads 1.08% (one error, against 1%), which stays on the
+       pending list.
+     - reset ``after_250_deviation_pct`` (row after_250); channel at 0 and 10
+       nA (row function_leakage)
+   * - 35
+     - A held copy that averages out follows the pulses' mean, about 27 mV at
+       1 kHz.
+     - would break the fix of 34 at rate
+     - The copy tracks only while out lies within a few mV of it and reset is
+       low, through a subthreshold PMOS of about 3.5 ms, and freezes otherwise
+       (design note 47).
+     - not a row: a train of 25 MeV events at 2 kHz is a record still to be
+       made, so this is open
+   * - 36
+     - No low baseline suits the release comparator or the top of the swing in
+       negative mode.
+     - breaks function in negative mode
+     - In the plan: vbl_n 0.55 to 0.65 V and a release path of its own. Not
+       built.
+     - pending (polarity)
+   * - 37
+     - A bank switch's time constant takes phase where the loop has least, and
+       1 ns brings the overshoot near 10 to 15%.
+     - risks the locked overshoot row
+     - Native and PMOS switches at 0.081 ns with their banks at slow_cold
+       (design note 44), and a switched dominant-pole capacitor that holds the
+       loop's bandwidth within 30% of the 25 MeV range's (design note 45).
+     - step ``overshoot_pct`` at 2, 4 and 10 pF in every range and corner
+       (rows overshoot and overshoot_ranges)
+   * - 38
+     - A continuous reset that only sources current cannot return charge of
+       the other sign in negative mode.
+     - breaks negative mode
+     - In the plan: a two-way element like Mf with a clamped, held servo. Not
+       built.
+     - pending (polarity)
+   * - 39
+     - Start-up in negative mode holds reset high.
+     - breaks start-up in negative mode
+     - In the plan: the release ends the power-on set in negative mode. Not
+       built.
+     - pending (polarity)
+   * - 40
+     - A polarity change leaves the trigger outside its window for
+       milliseconds.
+     - breaks the 1 ms rule of a mode change
+     - An edge on a range pin re-arms div's preset and puts the held idle level
+       into tracking (built for the range pins); the pol pin is not built.
+     - mode-change testbench (row mode_change, range pins only)
