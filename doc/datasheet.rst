@@ -91,6 +91,10 @@ Ports
    * - vref
      - voltage input
      - 0.6 V reset reference; sets the sink current over the 500 kOhm resistor
+   * - range1, range0
+     - static digital input
+     - linear range: 00 for 8 MeV, 01 for 16 MeV, 10 for 25 MeV (default), 11
+       for 40 MeV; changed only while idle
 
 Operating conditions
 --------------------
@@ -377,6 +381,85 @@ replica of the baseline at 3 nA (design note 40). Both are open items. The ENC
 stretch row is missed because Mf, which carries the 3 nA leakage in weak
 inversion, adds 242 to 248 e- on its own.
 
+
+Ranges
+------
+
+Cf is an array of identical 40 fF units: seven fixed (Mf's bootstrapped gate
+adds about the eighth), and banks of 8, 9 and 15 switched onto out by native
+and PMOS switches (at most 0.081 ns with their banks at slow_cold). A
+deselected bank's bottom plates are held on vdd. Full scale is 1.1 V at out in
+every range, the trigger is a fixed share of the range, and the fast reset
+drains 1.2 uA in every range. The dominant-pole capacitor at amp_out is
+switched with the range. The release lies about 21 mV inside the held idle
+level in the 25 and 40 MeV ranges, 37 mV in the 16 MeV range and 60 mV in the
+8 MeV range. An edge on a range pin re-arms div's preset and the held idle
+level's tracking for about 0.5 ms.
+
+.. list-table:: Ranges (sign-off run, extracted core; tt / slow_cold / fast_hot)
+   :header-rows: 1
+
+   * - Figure
+     - 8 MeV
+     - 16 MeV
+     - 25 MeV
+     - 40 MeV
+   * - Cf units
+     - 7 (and Mf's gate)
+     - 15
+     - 24
+     - 39
+   * - reset line energies (MeV)
+     - 9.6, 24, 40, 61, 80
+     - 19.2, 48, 80, 122, 160
+     - 30, 75, 125, 190, 250
+     - 48, 100, 150, 200, 250
+   * - ENC (e-)
+     - 284.4 / 283.3 / 290.5
+     - 286.7 / 287.0 / 291.8
+     - 287.3 / 288.1 / 292.0
+     - 287.5 / 288.7 / 292.0
+   * - rise, 20% of the range (ns), limit 20
+     - 25.96 / 22.56 / 30.61 (missed)
+     - 17.81 / 16.08 / 20.45 (missed at fast_hot)
+     - 13.34 / 12.32 / 15.05
+     - 11.85 / 11.29 / 12.92
+   * - INL (% of the range)
+     - 0.240 / 0.215 / 0.228
+     - 0.127 / 0.111 / 0.130
+     - 0.084 / 0.071 / 0.088
+     - 0.052 / 0.042 / 0.056
+   * - reset line residual (%)
+     - 0.057 / 0.072 / 0.095
+     - 0.222 / 0.023 / 0.029
+     - 0.007 / 0.015 / 0.024
+     - 0.037 / 0.025 / 0.027
+   * - return undershoot (%)
+     - 2.43 / 1.72 / 3.26
+     - 2.10 / 1.49 / 2.80
+     - 2.28 / 1.69 / 2.85
+     - 2.57 / 1.98 / 3.10
+   * - trigger, share of the range
+     - 1.127 / 1.135 / 1.138
+     - 1.105 / 1.127 / 1.096
+     - 1.095 / 1.122 / 1.076
+     - 1.086 / 1.118 / 1.061
+   * - channel errors
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - model against transistors, 100 MeV, tt (model)
+     - 0.44%
+     - 0.30%
+     - 0.22%
+     - 0.18%
+
+The rise in the 8 and 16 MeV ranges misses its 20 ns on the drawn core
+(design note 51). A change from 8 to 40 MeV at fast_hot gives a second short
+reset on the 48 MeV event 1 ms later (design note 50). Both are on the pending
+list.
+
 Noise
 -----
 
@@ -645,7 +728,7 @@ planted missing via of the input node is caught by LVS.
      - Value
      - Source
    * - core area (csa.area_um2)
-     - 135,716 um2
+     - 165,466 um2
      - extraction, signoff run of signoff/csa.toml
    * - wiring on the input node
      - 140.1 fF (limit 150 fF)

@@ -1,6 +1,6 @@
 # FAGRE
 
-FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a 1 pF MIM feedback capacitor, so out falls by 1.1 V for 25 MeV. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts about 37 ns per MeV and the range extends to 250 MeV.
+FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a MIM feedback capacitor of identical 40 fF units, so out falls by 1.1 V at full scale. The pins range[1:0] select a linear range of 8, 16, 25 or 40 MeV (codes 00 to 11, 25 MeV by default) by switching banks of units, and the fast reset reaches 250 MeV in every range. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts about 37 ns per MeV in every range.
 
 ```
              +--------------------- Cf 1 pF (4 MIM units) -------------------+
@@ -18,48 +18,68 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/fagre.toml and signoff/csa.toml that `.ci/run` made on a clean clone of the revision before this README, which differs from it only in README.md, doc/datasheet.rst, doc/design_notes.rst, doc/design_review.rst, the records and plots under doc/ and the wording of one reason in signoff/pending (CI wall time 576 s on 8 cores, fault reruns included; both configurations gave SIGNOFF PASS). A second `.ci/run` on a clean clone of the revision that added those documents gave the same figures and verdicts in 611 s. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Where a figure is not a row of the run, it comes from the run's own bench outputs, as named. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). The FWHM and agreement rows come from the model, whose parameters come from block simulations with the csa cell extracted in the same run; every other row comes from the transistors.
+The figures below come from one `signoff run` of signoff/csa.toml and signoff/fagre.toml that `.ci/run` made on a clean clone of the revision that added design note 50 (both configurations' spec checks complete; the run was stopped during fagre's fault reruns, so its wall time is not a CI figure). A second `.ci/run` on a clean clone of the revision with this README gives the verdicts and the CI wall time in the closing section below. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). FWHM and agreement come from the model, whose parameters come from block simulations in the same run; every other row comes from the transistors.
+
+### 25 MeV range (locked rows)
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ENC, 4 pF, 1 us CR-RC | 300 e- | 274.7 e- | 276.4 e- | 277.9 e- | 273.0 to 282.8 e- | met |
-| ENC stretch | 250 e- | 274.7 e- | 276.4 e- | 277.9 e- | | missed (stretch) |
-| rise time, 5 MeV, 4 pF | 20 ns | 8.60 ns | 8.21 ns | 9.31 ns | 8.35 to 8.75 ns | met |
-| overshoot, 2 to 10 pF (worst, at 2 pF) | 10% | 2.60% | 2.73% | 2.17% | 0.30 to 2.94% | met |
-| INL, 0.5 to 25 MeV | 0.3% | 0.029% | 0.014% | 0.148% | 0.026 to 0.031% | met |
-| reset line residual, 30 to 250 MeV | 0.3% | 0.090% | 0.041% | 0.076% | 0.016 to 0.104% | met |
-| power, tt 3.3 V | 6 mW | 2.28 mW | | | 2.21 to 2.31 mW | met |
-| reset ns per MeV, tt | 35.1 to 38.7 | 37.13 | | | 36.98 to 37.25 | met |
+| ENC, 4 pF, 1 us CR-RC | 300 e- | 287.3 e- | 288.1 e- | 292.0 e- | 282.5 to 293.1 e- | met |
+| ENC stretch | 250 e- | 287.3 e- | 288.1 e- | 292.0 e- | | missed (stretch) |
+| rise time, 5 MeV, 4 pF | 20 ns | 13.34 ns | 12.32 ns | 15.05 ns | 12.98 to 13.71 ns | met |
+| overshoot, 2 to 10 pF (worst) | 10% | 0.36% | 0.54% | 0.24% | 0.12 to 0.50% | met |
+| INL, 0.5 to 25 MeV | 0.3% | 0.084% | 0.071% | 0.088% | 0.080 to 0.088% | met |
+| reset line residual, 30 to 250 MeV | 0.3% | 0.007% | 0.015% | 0.024% | 0.003 to 0.055% | met |
+| power, tt 3.3 V | 6 mW | 2.33 mW | | | 2.26 to 2.36 mW | met |
+| reset ns per MeV, tt | 35.1 to 38.7 | 37.11 | | | 37.00 to 37.20 | met |
 | channel errors | 0 | 0 | 0 | 0 | 0 in every sample | met |
 | sink loop overshoot | 10% | 0.003% | 0.002% | 0.004% | under 0.003% | met |
-| detector loop overshoot | 10% | 3.72% | 2.44% | 5.12% | 3.63 to 3.92% | met |
-| return undershoot, 5 and 25 MeV (aim 2%) | 10% | 2.15% | 1.58% | 2.67% | 1.72 to 2.66% | met |
-| start-up settling | 500 us | 172 us | 149 us | 303 us | 127 to 242 us | met |
+| detector loop overshoot | 10% | 3.72% | 2.44% | 5.12% | 3.51 to 3.89% | met |
+| return undershoot | 10% | 2.28% | 1.69% | 2.85% | 1.65 to 2.66% | met |
+| start-up settling | 500 us | 138 us | 153 us | 351 us | 132 to 319 us | met |
 | recovery after 250 MeV (stretch) | 16 us | 8.4 us | 9.1 us | 7.6 us | | met |
-| FWHM of the reset lines, 50 to 250 MeV (model) | 0.1% | 0.0171% | 0.0160% | 0.0183% | 0.0166 to 0.0187% | met |
-| model against transistors, 100 MeV reset | 1.5% | 0.076% | 0.002% | 0.147% | 0.037 to 0.083% | met |
+| FWHM of the reset lines, 50 to 250 MeV (model) | 0.1% | 0.0172% | 0.0160% | 0.0184% | 0.0169 to 0.0187% | met |
+| model against transistors, 100 MeV | 1.5% | 0.22% | 0.17% | 0.31% | 0.21 to 0.23% | met |
+| channel errors at 0 and 10 nA of leakage | 0 | 0, 0 | 0, 0 | 1, 0 | | missed at fast_hot, 0 nA (pending) |
+| 30 MeV 10.2 us after a 250 MeV release, against a lone one | 0.3% | -0.01% | +0.17% | -0.23% | | met |
+| trigger, share of the range (detector bench figure, not a row in this range) | 1.06 to 1.14 | 1.095 (27.36 MeV) | 1.122 (28.05 MeV) | 1.076 (26.90 MeV) | | within the plan's 26.5 to 28.5 MeV |
 
-The trigger is a threshold in charge: a fifth MIM unit in Cf's row couples out onto a MOS capacitor in strong inversion, and the detector compares that divided node with a step of vref times a ratio of matched resistor units below its restored level (design note 23). The figures below come from the detector, reset, model and noise bench outputs of the same run. The trigger charge is the charge held on Cf and the detector when reset rises on a 2 MeV/us ramp into the channel (design note 34).
+### 8, 16 and 40 MeV ranges (the project's own rows, extracted core)
 
-| Figure | Budget | tt | slow_cold | fast_hot | 10 samples at tt |
+| Row | Limit | 8 MeV tt / slow_cold / fast_hot | 16 MeV | 40 MeV | Status |
 | --- | --- | --- | --- | --- | --- |
-| trigger charge | 26.5 to 28.5 MeV (samples 25.5 to 29.5 MeV, 0.5 MeV one sigma) | 27.35 MeV | 28.09 MeV | 26.80 MeV | 26.68 to 27.76 MeV, 0.32 MeV one sigma |
-| trigger walk, 2.5 MeV above the trigger to 250 MeV | 20 ns | 9.6 ns | 9.2 ns | 8.7 ns | 6.0 to 10.5 ns |
-| restore time constant of the divided node | at least 2 ms | 4.2 ms | 3.0 ms | 5.7 ms | 4.0 to 4.3 ms |
-| 30 MeV 10.2 us after a 250 MeV release, against a lone 30 MeV | resets; 0.3% | +0.75% | +0.67% | +0.62% | +0.34 to +0.93% |
-| release below the baseline (model bench) | 20 to 50 mV | 35.5 mV | 30.4 mV | 40.8 mV | 28.7 to 41.1 mV |
-| release delay at the sink's ramp (model bench) | 15 ns | 14.7 ns | 14.4 ns | 15.5 ns | |
-| Cboot shift across a 250 MeV reset | 3 mV | 1.9 mV | 0.3 mV | 3.0 mV | 1.6 to 2.1 mV |
-| out 10 us after the 250 MeV release | | -9.1 mV | -7.8 mV | -8.6 mV | -13.0 to -4.4 mV |
-| input charge balance, worst energy | 4 fC | 1.9 fC | 1.5 fC | 4.4 fC | 1.8 to 3.8 fC |
-| ENC with the detector's shot noise (186 e-) | | 331.7 e- | 333.1 e- | 334.4 e- | 330.3 to 338.5 e- |
-| Mf's share of ENC | 245 e- | 242.4 e- | 248.4 e- | 238.5 e- | 240.8 to 251.9 e- |
+| ENC | 300 e- | 284.4 / 283.3 / 290.5 e- | 286.7 / 287.0 / 291.8 e- | 287.5 / 288.7 / 292.0 e- | met |
+| rise, 20% of the range, 4 pF | 20 ns | 25.96 / 22.56 / 30.61 ns | 17.81 / 16.08 / 20.45 ns | 11.85 / 11.29 / 12.92 ns | missed in 8 and 16 MeV (pending) |
+| overshoot, 2 to 10 pF (worst) | 10% | 0.76 / 1.18 / 0.49% | 0.47 / 0.67 / 0.31% | 1.27 / 1.24 / 1.08% | met |
+| INL, 2% of the range to the range | 0.3% | 0.240 / 0.215 / 0.228% | 0.127 / 0.111 / 0.130% | 0.052 / 0.042 / 0.056% | met |
+| reset line residual, the range's five energies | 0.3% | 0.057 / 0.072 / 0.095% | 0.222 / 0.023 / 0.029% | 0.037 / 0.025 / 0.027% | met |
+| channel errors | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
+| return undershoot | 10% | 2.43 / 1.72 / 3.26% | 2.10 / 1.49 / 2.80% | 2.57 / 1.98 / 3.10% | met |
+| trigger, share of the range | 1.06 to 1.14 | 1.127 / 1.135 / 1.138 | 1.105 / 1.127 / 1.096 | 1.086 / 1.118 / 1.061 | met |
+| trigger, 10 samples at tt, 8 MeV | 1.02 to 1.18 | 1.105 to 1.135 | | | met |
+| model against transistors, 100 MeV, tt | 1.5% | 0.44% | 0.30% | 0.18% | met |
 
-A 30 MeV event 10.2 us after a 250 MeV release resets at every corner and sample, so the restore's cut during a reset holds the trigger, but it lasts 0.62 to 0.93% longer than a lone one against 0.3%, because out is still 8 to 9 mV below its baseline then and the sink drains that charge too (design note 40); this is on the pending list. The release delay reads 15.5 ns at fast_hot in the model's driven deck, against 12.3 to 13.0 ns from the detector-alone probe of the earlier detector testbench (design note 28); the release comparator is unchanged. The input charge balance exceeds 4 fC at fast_hot by 0.4 fC, within the few fC that the bench's 2 ns step carries (design note 27). Mf's share of ENC exceeds its 245 e- budget at slow_cold and on some samples, while ENC stays under 300 e- everywhere. The silicon's gate-oxide spread, which the models hold fixed over the corners, moves the trigger by about 0.8 times its own size (about 0.7 MeV for 3%) and is not simulated.
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+| --- | --- | --- | --- | --- | --- |
+| range change 8 to 40 and 40 to 8 MeV: errors | 0 | 0 | 0 | 1 | missed at fast_hot (pending) |
 
-The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core, with the layout fault (a missing via of the input node) caught by LVS. Its area (csa.area_um2) is 135,716 um2. The extracted netlist (`signoff extract signoff/csa.toml csa`) holds 140.1 fF of wiring on the input node (at most 150 fF), 7.5 fF on div and 64.4 fF on mf_gate besides Cboot's 1.94 pF.
+The three rows still missed are on signoff/pending with their figures: the rise in the 8 and 16 MeV ranges on the drawn core (design note 51), the channel at no leakage at fast_hot (1.08% against 1%, design note 47), and a second short reset after a change from 8 to 40 MeV at fast_hot (design note 50). Negative input charge is not built and is on the list too.
 
-Outside CI, on the same netlists (design notes 23, 34 and 40, and the table of crossings): the reset bench once with a 2 pF detector at fast_hot (input peak 5.436 V, every reset complete, 250 MeV within 0.02% of 4 pF); the channel bench at 0 and 10 nA of leakage (no error at 10 nA; at 0 nA no error at tt and slow_cold and 2 at fast_hot, from the release against vbl, on the pending list); the detector, linearity and channel benches at the six crossings (trigger 26.78 to 27.98 MeV, no error). The model's records and the 100-sample mismatch records are in doc/records with the runs that made them.
+The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core (287.3 to 292.0 e-), with the layout fault (a missing via of the input node) caught by LVS; it gave SIGNOFF PASS in the same run. Its area (csa.area_um2) is 165,466 um2. The extracted netlist holds 142.3 fF of wiring on the input node (at most 150 fF), 16.2 fF on div, 71.1 fF on mf_gate and 480 fF on amp_out. Every bank's and the divider's centroid lies on the array's centre.
+
+Outside CI (scratch runs on the schematic unless named): the bank switches' time constants with their banks, at most 0.081 ns at slow_cold (design note 44); the closed-loop bandwidth of every range within 30% of the 25 MeV range's on the schematic (design note 45); start-up, tail and the linearity benches of the first array at the three corners. The crossings, the mismatch records and the model's records were not rerun with the array.
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vdd, vss | supply | 3.0 to 3.6 V |
+| in | analog inout | detector pad, positive charge |
+| out | analog output | follower output, 2 pF ADC input; falls by 1.1 V at full scale |
+| reset | digital output | high while the sink drains the input |
+| ibias | current input | 10 uA sunk from the bench |
+| vref | voltage input | 0.6 V reset reference |
+| range[1:0] (range1, range0) | static digital input | 00: 8 MeV, 01: 16 MeV, 10: 25 MeV, 11: 40 MeV; change only while idle |
 
 ## Use
 
@@ -69,7 +89,7 @@ Outside CI, on the same netlists (design notes 23, 34 and 40, and the table of c
 | --- | --- |
 | `make channel` | installs the Python packages and runs the channel testbench at tt with its figures |
 | `make test` | installs the Python packages and runs the measurement tests |
-| `make sim BENCH=noise CORNER=fast_hot` | one testbench at one corner |
+| `make sim BENCH=noise CORNER=fast_hot AT=range_mev=8` | one testbench at one corner, optionally in another range |
 | `make signoff` | the whole sign-off run |
 | `make layout` | draws the core into build/gds/csa.gds |
 | `make layout-png` | redraws doc/csa_layout.png from the layout |
@@ -94,7 +114,7 @@ Outside CI, on the same netlists (design notes 23, 34 and 40, and the table of c
 | spice/saturation_detector.spice | trigger on a divided node (MIM unit from out onto a MOS capacitor) against a vref-regulated resistor string, with its restore, power-on timers and preamplified comparator; release comparator against vbl with poly loads; set/reset latch |
 | spice/reset_sink.spice | two-stage op-amp, sink NMOS, res_high_po, steering switch and dump |
 | spice/channel.spice | the channel, included by the testbenches |
-| benches/ | ngspice testbenches, one for each testbench of the signoff configurations |
+| benches/ | ngspice testbenches, one for each testbench of the signoff configurations, each taking .param range_mev (and leak in the fixture); benches/mode_change.spice switches the range pins |
 | runs/ | configurations for records outside CI (crossings, schematic-only figures) |
 | tests/faults/ | planted faults, applied to a copy by signoff |
 | fagre/ | measurements that turn each run's tables into figures |
