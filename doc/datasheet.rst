@@ -3,12 +3,13 @@ FAGRE charge-sensitive preamplifier channel
 
 FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon
 pad detectors, for a multichannel readout ASIC on SKY130 5 V devices at 3.3 V.
-Positive detector charge is integrated on a 1 pF MIM feedback capacitor, so out
-falls by 1.1 V for 25 MeV (44.26 fC per MeV). A larger charge saturates the
+Positive detector charge is integrated on a MIM feedback capacitor of 40 fF
+units, 1 pF in the default 25 MeV range, so out falls by 1.1 V at full scale
+(44.26 fC per MeV). The range pins select 8, 16, 25 or 40 MeV. A larger charge saturates the
 amplifier. The saturation detector then switches a 1.2 uA sink onto the input
 and opens the continuous reset, so the excess charge is drained at a constant
 rate, out climbs back as a straight ramp, and the detector releases the sink
-just below the baseline. The reset lasts about 37 ns per MeV, which extends the
+just inside out's held idle level. The reset lasts about 37 ns per MeV, which extends the
 range tenfold to 250 MeV. The energy of such an event is recovered from the
 digitized ramp, by extrapolating it back to the trigger crossing (the tip of
 the triangle an unsaturated amplifier would have drawn).
