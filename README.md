@@ -18,7 +18,7 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from one `signoff run` of signoff/csa.toml and signoff/fagre.toml that `.ci/run` made on a clean clone of the revision that added design note 50 (both configurations' spec checks complete; the run was stopped during fagre's fault reruns, so its wall time is not a CI figure). A second `.ci/run` on a clean clone of the revision with this README gives the verdicts and the CI wall time in the closing section below. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). FWHM and agreement come from the model, whose parameters come from block simulations in the same run; every other row comes from the transistors.
+The figures below come from one `signoff run` of signoff/csa.toml and signoff/fagre.toml that `.ci/run` made on a clean clone of the revision that added design note 50 (both configurations' spec checks complete; the run was stopped during fagre's fault reruns, so its wall time is not a CI figure). A second `.ci/run` on a clean clone of revision b42fa7b (README and datasheet with these tables) took 2722 s on 8 cores shared with other simulations, over the 30 minute aim. It gave csa SIGNOFF PASS and the same fagre spec figures, with every row that failed on signoff/pending, but SIGNOFF FAIL for fagre on its faults: the Mf fault's patch no longer applied to the channel's new port list, and the range fault's reruns read no value. The next revision remakes the Mf patch and lists the range fault on signoff/pending; only `signoff run --only faults` was rerun for it, and the whole of CI was not. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). FWHM and agreement come from the model, whose parameters come from block simulations in the same run; every other row comes from the transistors.
 
 ### 25 MeV range (locked rows)
 
