@@ -403,7 +403,8 @@ Review of the signed-off channel and of the modes plan
 ------------------------------------------------------
 
 The signed-off channel was reviewed from a sign-off run (findings 34 and 35),
-and the plan of its modes by hand calculation (findings 36 to 40). Findings 36
+and the plan of its modes by hand calculation (findings 36 to 40). Finding 41
+came from the noise testbench run at 3.0 V and 70 C. Findings 36
 and 38 to 40 belong to negative input charge, which is not built yet and is on
 the pending list; they are kept here with the fix the plan carries.
 
@@ -474,3 +475,9 @@ the pending list; they are kept here with the fix the plan carries.
      - An edge on a range pin re-arms div's preset and puts the held idle level
        into tracking (built for the range pins); the pol pin is not built.
      - mode-change testbench (row mode_change, range pins only)
+   * - 41
+     - ENC reads 301 to 303 e- at 3.0 V and 70 C, because Mf's drop falls with
+       the supply.
+     - blocks enc
+     - Folded input replica and lower replica density (design note 52).
+     - noise ``enc_e`` (row enc_hot_low_supply)
