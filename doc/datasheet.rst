@@ -25,7 +25,7 @@ Block diagram
 
 ::
 
-                 +--------------------- Cf 1 pF (4 MIM units) -------------------+
+                 +--------------------- Cf, 40 fF MIM units ---------------------+
                  +-- opening switch -- Mf (weak-inversion native) ---------------+
                  |   (native, gate on   gate: Cboot to amp_out, restored from    |
                  |    rep_gate or vss)  a replica, cut during a reset            |
@@ -155,7 +155,9 @@ from 50 MeV on, the reconstruction is linear to 0.014% in the model.
 
 The absolute reset current is calibrated per channel from the reset-line fit,
 because the sink current is untrimmed (1.11 uA at slow_cold, 1.20 uA at tt and
-1.32 uA at fast_hot).
+1.32 uA at fast_hot). The sink current moves with temperature, and the line's
+slope moves with the detector's leakage, which the sink drains too, so a
+calibration holds at the temperature and leakage at which it was made.
 
 Results
 -------

@@ -479,5 +479,5 @@ the pending list; they are kept here with the fix the plan carries.
      - ENC reads 301 to 303 e- at 3.0 V and 70 C, because Mf's drop falls with
        the supply.
      - blocks enc
-     - Folded input replica and lower replica density (design note 52).
-     - noise ``enc_e`` (row enc_hot_low_supply)
+     - Not fixed: three attempts each broke another row (design note 52).
+     - pending (row enc_hot_low_supply)

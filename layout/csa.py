@@ -30,10 +30,8 @@ SMALL_DEVICES = [
     ("xr6", "pmos", 80, 20, 4, "rep_gate", "nano", "vdd", "vdd"),
     ("xr5", "pmos", 20, 1, 1, "nano", "nano", "vdd", "vdd"),
     ("xrb", "pmos", 20, 1, 1, "in_replica", "nano", "vdd", "vdd"),
-    ("xrf", "pmos", 16, 2, 1, "vss", "replica_drain", "in_replica", "in_replica"),
-    ("xrp", "pmos", 16, 4, 1, "replica_drain", "pbias", "vdd", "vdd"),
-    ("xrc", "nmos", 1, 1, 1, "replica_drain", "ncas", "replica_fold", "vss"),
-    ("xr2", "nmos", 10, 4, 2, "replica_fold", "ibias", "vss", "vss"),
+    ("xrf", "pmos", 1, 4, 1, "vss", "replica_drain", "in_replica", "in_replica"),
+    ("xr2", "nmos", 8, 4, 2, "replica_drain", "ibias", "vss", "vss"),
     ("xr4", "nmos", 5, 4, 1, "nano", "ibias", "vss", "vss"),
     ("xr8", "nmos", 2.8, 8, 1, "vbl", "ibias", "vss", "vss"),
 ]
@@ -45,7 +43,7 @@ MF_DEVICES = [
     ("xm6b", "nvt", 1, 1, 1, "mf_drain", "reset", "in_replica", "vss"),
     ("xmf", "nvt", 1, 20, 1, "mf_drain", "mf_gate", "out", "vss"),
     ("xr7", "nvt", 100, 20, 10, "in_replica", "rep_gate", "vbl", "vss"),
-    ("xr3", "nvt", 104, 10, 8, "rep_gate", "rep_gate", "in_replica", "vss"),
+    ("xr3", "nvt", 52, 10, 4, "rep_gate", "rep_gate", "in_replica", "vss"),
 ]
 
 # top plate first, as in the schematic
@@ -61,9 +59,8 @@ ROW_A_FROM = "xt3"
 # damping capacitor: units, size, top and bottom plate; one row above row B at the right end
 DAMPING_CAP = (8, 34, "amp_out", "damp")
 
-# capacitors to vss, the bias filters and the input replica's dominant pole: name, size, top plate
-FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level"), ("xcg", 15, "damp_gate"),
-               ("xcr", 40, "replica_drain")]
+# filter capacitors to vss: name, size, top plate
+FILTER_CAPS = [("xcn", 22, "nano_sink"), ("xcp", 22, "pullup_bias"), ("xcl", 30, "level"), ("xcg", 15, "damp_gate")]
 
 # dominant-pole units, top plates on amp_out: name, size, bottom plate
 COMPENSATION_CAPS = [("xcc1", 16.1, "cc_a"), ("xcc2", 14, "cc_b"),
@@ -138,7 +135,7 @@ PORTS = ["vdd", "vss", "in", "out", "amp_out", "vbl", "ibias", "pbias", "nsink",
 TRACKS = [
     "vss", "in", "ncas", "cc_a", "cc_b", "cc_c", "range1", "range0", "nor_mid", "nand_mid",
     "fold", "fold_source", "nsink", "pbias", "ibias", "nano", "vbl",
-    "replica_drain", "replica_fold", "in_replica", "rep_gate", "nano_sink", "pullup_bias", "sink_mid", "hold",
+    "replica_drain", "in_replica", "rep_gate", "nano_sink", "pullup_bias", "sink_mid", "hold",
     "pullup_mid", "level", "damp_gate", "damp_mid", "follower_drain", "switch_gate", "open_gate", "reset", "reset_b", "out",
     "mf_gate", "amp_out", "damp", "vdd", "mf_drain", "div",
     "sel_a", "sel_a_b", "sel_b", "sel_b_b", "sel_c", "sel_c_b", "bank_a", "bank_b", "bank_c",
@@ -743,7 +740,7 @@ trunk(xr1["right"] + 2.0, xr1["rails"]["d"], row_top + 3.0)
 stub("vdd", x - 1.0, row_top + 3.0, "a")
 stub("fold", xm1["right"] + 1.0, row_top + 3.0, "a")
 stub("vdd", xr1["right"] + 1.0, row_top + 3.0, "a")
-stub("replica_fold", xr1["right"] + 2.0, row_top + 3.0, "a")
+stub("replica_drain", xr1["right"] + 2.0, row_top + 3.0, "a")
 gate_x = (xm1["bar"][0] + xm1["bar"][2]) / 2
 stub("in", gate_x, xm1["bar"][3] - 0.25, "a")
 xr1_gate = (xr1["bar"][0] + xr1["bar"][2]) / 2
@@ -795,7 +792,7 @@ x = x + 61 + 8.0
 for name, size, net in COMPENSATION_CAPS:
     x = single_mim(x, yb, size, "amp_out", net) + 5.0
 
-# capacitors to vss
+# bias filters
 for name, size, net in FILTER_CAPS:
     x = single_mim(x, yb, size, net, "vss") + 5.0
 

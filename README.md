@@ -3,7 +3,7 @@
 FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a MIM feedback capacitor of identical 40 fF units, so out falls by 1.1 V at full scale. The pins range[1:0] select a linear range of 8, 16, 25 or 40 MeV (codes 00 to 11, 25 MeV by default) by switching banks of units, and the fast reset reaches 250 MeV in every range. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts about 37 ns per MeV in every range.
 
 ```
-             +--------------------- Cf 1 pF (4 MIM units) -------------------+
+             +--------------------- Cf, 40 fF MIM units ---------------------+
              +-- opening switch -- Mf (weak-inversion native) ---------------+
              |   (native, gate on   gate: Cboot to amp_out, restored from    |
              |    rep_gate or vss)  a replica, cut during a reset            |
