@@ -5,7 +5,7 @@ FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon
 pad detectors, for a multichannel readout ASIC on SKY130 5 V devices at 3.3 V.
 Positive detector charge is integrated on a MIM feedback capacitor of 40 fF
 units, 1 pF in the default 25 MeV range, so out falls by 1.1 V at full scale
-(44.26 fC per MeV). The range pins select 8, 16, 25 or 40 MeV. A larger charge saturates the
+at tt (44.26 fC per MeV; 0.94 V at slow_cold and 1.25 V at fast_hot). The range pins select 8, 16, 25 or 40 MeV. A larger charge saturates the
 amplifier. The saturation detector then switches a 1.2 uA sink onto the input
 and opens the continuous reset, so the excess charge is drained at a constant
 rate, out climbs back as a straight ramp, and the detector releases the sink
@@ -43,10 +43,12 @@ Block diagram
      - File
    * - csa
      - folded cascode with a 1000/0.5 um PMOS input device at 200 uA; Cf as
-       four 11 um MIM units and the trigger divider's fifth unit (port div); Mf, a weak-inversion native device whose gate is
-       bootstrapped from amp_out through eight MIM units and restored from a
-       replica; a damping branch in the restoring path; the opening switches;
-       the baseline replica vbl
+       40 fF MIM units, seven fixed and banks of 8, 9 and 15 with their
+       switches, and the trigger divider's six units (port div) in the same
+       array; the range decoder and the switched dominant-pole units; Mf, a
+       weak-inversion native device whose gate is bootstrapped from amp_out
+       through eight MIM units and restored from a replica; a damping branch
+       in the restoring path; the opening switches; the baseline replica vbl
      - spice/csa.spice, layout/csa.py
    * - bias
      - the core's bias lines from ibias, filtered at 4 kHz
@@ -55,10 +57,11 @@ Block diagram
      - native source follower at 300 uA driving the 2 pF ADC input
      - spice/follower.spice
    * - saturation_detector
-     - trigger on div (a MIM unit in Cf's row from out onto a MOS capacitor)
-       against a vref-regulated resistor string, with a 3 to 6 ms restore cut
-       during a reset, power-on timers and a preamplified PMOS comparator;
-       release comparator 36 mV below vbl; set/reset latch
+     - trigger on div (six MIM units of Cf's array from out onto a MOS
+       capacitor) against a vref-regulated resistor string, with a 3 to 6 ms
+       restore cut during a reset, power-on and range timers and a
+       preamplified PMOS comparator; release comparator against a held copy
+       of out's idle level; set/reset latch
      - spice/saturation_detector.spice
    * - reset_sink
      - two-stage Miller op-amp holding vref across a 500 kOhm res_high_po,
@@ -166,14 +169,11 @@ Each figure names its source: ext (the csa cell extracted from its layout, the
 other blocks as schematics), model (the Python model with its parameters from
 block simulations at the same corner and sample) or sch (all schematic). Every
 row comes from the ``signoff run`` of signoff/fagre.toml that ``.ci/run`` made
-on a clean clone of the revision before this text (CI wall time 576 s on
-8 cores, SIGNOFF PASS for both configurations), which differs from it only in
-the documents, records and plots under doc/, the README and the wording of
-one reason in signoff/pending. A second run on the revision that added those
-documents gave the same figures and verdicts (CI wall time 611 s). The model's
+on a clean clone of revision 74c8a4e (2299 s on 8 cores; csa SIGNOFF PASS,
+fagre SIGNOFF OPEN with every failure on the pending list). The model's
 parameters and per-line figures below come from the model testbench's output
-in the same run. The
-samples column gives the range over the 10 mismatch samples at tt.
+in the same run. The samples column gives the range over the 10 mismatch
+samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -188,74 +188,82 @@ samples column gives the range over the 10 mismatch samples at tt.
      - Status
    * - ENC, 4 pF, 1 us CR-RC
      - 300 e-
-     - 274.7 e-
-     - 276.4 e-
-     - 277.9 e-
-     - 273.0 to 282.8 e-
+     - 287.3 e-
+     - 288.1 e-
+     - 292.0 e-
+     - 282.5 to 293.1 e-
      - ext
      - met
+   * - ENC at 3.0 V and 70 C, with tt, ss and ff devices
+     - 300 e-
+     - 301.5 e-
+     - 301.3 e-
+     - 303.4 e-
+     -
+     - ext
+     - missed (pending, design note 52)
    * - ENC stretch
      - 250 e-
-     - 274.7 e-
-     - 276.4 e-
-     - 277.9 e-
+     - 287.3 e-
+     - 288.1 e-
+     - 292.0 e-
      -
      - ext
      - missed (stretch)
    * - rise time, 5 MeV, 4 pF
      - 20 ns
-     - 8.60 ns
-     - 8.21 ns
-     - 9.31 ns
-     - 8.35 to 8.75 ns
+     - 13.34 ns
+     - 12.32 ns
+     - 15.05 ns
+     - 12.98 to 13.71 ns
      - ext
      - met
    * - overshoot, 2 to 10 pF
      - 10%
-     - 2.60%
-     - 2.73%
-     - 2.17%
-     - 0.30 to 2.94%
+     - 0.36%
+     - 0.54%
+     - 0.24%
+     - 0.12 to 0.50%
      - ext
      - met
    * - INL, 0.5 to 25 MeV
      - 0.3% of full scale
-     - 0.029%
-     - 0.014%
-     - 0.148%
-     - 0.026 to 0.031%
+     - 0.084%
+     - 0.071%
+     - 0.088%
+     - 0.080 to 0.088%
      - ext
      - met
    * - reset line residual, 30 to 250 MeV
      - 0.3% of energy
-     - 0.090%
-     - 0.041%
-     - 0.076%
-     - 0.016 to 0.104%
+     - not resolved
+     - not resolved
+     - not resolved
+     -
      - ext
      - met
    * - FWHM of the reset lines, 50 to 250 MeV (worst)
      - 0.1% of energy
-     - 0.0171%
+     - 0.0172%
      - 0.0160%
-     - 0.0183%
-     - 0.0166 to 0.0187%
+     - 0.0184%
+     - 0.0169 to 0.0187%
      - model
      - met
    * - power at 3.3 V
      - 6 mW
-     - 2.28 mW
+     - 2.33 mW
      -
      -
-     - 2.21 to 2.31 mW
+     - 2.26 to 2.36 mW
      - ext
      - met
    * - reset duration per MeV
      - 35.1 to 38.7 ns/MeV at tt
-     - 37.13 ns/MeV
+     - 37.11 ns/MeV
      -
      -
-     - 36.98 to 37.25 ns/MeV
+     - 37.00 to 37.20 ns/MeV
      - ext
      - met
    * - channel errors
@@ -266,12 +274,20 @@ samples column gives the range over the 10 mismatch samples at tt.
      - 0
      - ext
      - met
+   * - channel errors at 0 and 10 nA of leakage
+     - 0
+     - 0, 0
+     - 0, 0
+     - 1, 0
+     -
+     - ext
+     - missed at fast_hot, 0 nA (pending)
    * - sink loop overshoot
      - 10%
      - 0.003%
      - 0.002%
      - 0.004%
-     - under 0.003%
+     - 0.002 to 0.003%
      - sch
      - met
    * - detector loop overshoot
@@ -279,31 +295,31 @@ samples column gives the range over the 10 mismatch samples at tt.
      - 3.72%
      - 2.44%
      - 5.12%
-     - 3.63 to 3.92%
+     - 3.51 to 3.89%
      - sch
      - met
    * - return undershoot, 5 and 25 MeV
      - 10%
-     - 2.15%
-     - 1.58%
-     - 2.67%
-     - 1.72 to 2.66%
+     - 2.28%
+     - 1.69%
+     - 2.85%
+     - 1.65 to 2.66%
      - ext
      - met
    * - start-up settling
      - 500 us
-     - 172 us
-     - 149 us
-     - 303 us
-     - 127 to 242 us
+     - 138 us
+     - 152 us
+     - 351 us
+     - 132 to 319 us
      - ext
      - met
    * - model against transistors, 100 MeV reset duration
      - 1.5%
-     - 0.076%
-     - 0.002%
-     - 0.147%
-     - 0.037 to 0.083%
+     - 0.22%
+     - 0.17%
+     - 0.31%
+     - 0.21 to 0.23%
      - model, ext
      - met
    * - recovery after 250 MeV (stretch)
@@ -314,6 +330,12 @@ samples column gives the range over the 10 mismatch samples at tt.
      -
      - ext
      - met
+
+The reset testbench steps by 2 ns, which does not resolve the release edge:
+the edge moves by several ns between runs of the same circuit, about 0.4% of a
+30 MeV reset, more than the residual, so the residuals are not quoted. At a
+0.5 ns step (reset testbench, extracted core, scratch run outside CI) they are
+0.116, 0.123 and 0.181% at tt, slow_cold and fast_hot.
 
 The trigger is a threshold in charge (design note 23). Its figures come from
 the detector testbench of the same run, where the trigger charge is the charge
@@ -332,58 +354,43 @@ channel.
      - Source
    * - trigger charge
      - 26.5 to 28.5 MeV; samples 25.5 to 29.5 MeV, 0.5 MeV one sigma
-     - 27.35 MeV
-     - 28.09 MeV
-     - 26.80 MeV
-     - 26.68 to 27.76 MeV, 0.32 MeV one sigma
+     - 27.36 MeV
+     - 28.05 MeV
+     - 26.90 MeV
+     - 26.84 to 27.53 MeV
      - ext
    * - trigger walk, 2.5 MeV above the trigger to 250 MeV
      - 20 ns
-     - 9.6 ns
-     - 9.2 ns
-     - 8.7 ns
-     - 6.0 to 10.5 ns
+     - 15.7 ns
+     - 14.4 ns
+     - 16.6 ns
+     - 14.1 to 18.4 ns
      - ext
-   * - restore time constant of div
-     - at least 2 ms
-     - 4.2 ms
-     - 3.0 ms
-     - 5.7 ms
-     - 4.0 to 4.3 ms
-     - ext
-   * - 30 MeV 10.2 us after a 250 MeV release, against a lone 30 MeV
-     - resets; 0.3%
-     - +0.75%
-     - +0.67%
-     - +0.62%
-     - +0.34 to +0.93%
-     - ext
-   * - release below the baseline
-     - 20 to 50 mV
-     - 35.5 mV
-     - 30.4 mV
-     - 40.8 mV
-     - 28.7 to 41.1 mV
+   * - release below out's idle level
+     - 10 to 30 mV
+     - 23.9 mV
+     - 20.4 mV
+     - 29.1 mV
+     -
      - ext (model testbench)
    * - release delay at the sink's ramp
      - 15 ns
-     - 14.7 ns
-     - 14.4 ns
-     - 15.5 ns
+     - 10.9 ns
+     - 11.0 ns
+     - 11.1 ns
      -
      - ext (model testbench)
 
 The models hold the gate oxide fixed over the process corners, so silicon's
 oxide spread (a few percent) is not simulated. It moves the trigger by about
-0.8 times its own size, about 0.7 MeV for 3%. A 30 MeV event soon after a
-250 MeV release resets at every corner, but lasts 0.6 to 0.9% longer than a
-lone one, because out is still 8 to 9 mV below its baseline 10 us after the
-release and the sink drains that charge too (design note 40). Without
-leakage, the channel counts 2 errors at fast_hot, because the release reads a
-replica of the baseline at 3 nA (design note 40). Both are open items. The ENC
-stretch row is missed because Mf, which carries the 3 nA leakage in weak
-inversion, adds 242 to 248 e- on its own.
-
+0.8 times its own size, about 0.7 MeV for 3%. A 30 MeV event 10.2 us after a
+250 MeV release resets at every corner. Its duration against a lone 30 MeV
+event is not quoted, because the 2 ns step does not resolve it either; at a
+0.5 ns step it reads +0.02, +0.16 and -0.51% at tt, slow_cold and fast_hot
+(scratch run, extracted core), so the 0.3% row is missed at fast_hot although
+the sign-off run passes it (design note 52). Without leakage the channel counts one error at fast_hot, where the 5 MeV events read 1.08% apart against 1% (pending, design note 47). The ENC stretch row is
+missed because Mf, which carries the 3 nA leakage in weak inversion, adds
+242.5 e- on its own at tt.
 
 Ranges
 ------
@@ -391,13 +398,19 @@ Ranges
 Cf is an array of identical 40 fF units: seven fixed (Mf's bootstrapped gate
 adds about the eighth), and banks of 8, 9 and 15 switched onto out by native
 and PMOS switches (at most 0.081 ns with their banks at slow_cold). A
-deselected bank's bottom plates are held on vdd. Full scale is 1.1 V at out in
-every range, the trigger is a fixed share of the range, and the fast reset
-drains 1.2 uA in every range. The dominant-pole capacitor at amp_out is
+deselected bank's bottom plates are held on vdd. Full scale is 1.1 V at out at
+tt in every range; from the linearity testbench's gain in the 25 MeV range it
+is 1.08 V at tt, 0.94 V at slow_cold and 1.25 V
+at fast_hot, where the MIM capacitance is high and low, and the spread is the
+same in every range. The trigger is a fixed share of the range, and the fast
+reset drains 1.2 uA in every range. The dominant-pole capacitor at amp_out is
 switched with the range. The release lies about 21 mV inside the held idle
 level in the 25 and 40 MeV ranges, 37 mV in the 16 MeV range and 60 mV in the
 8 MeV range. An edge on a range pin re-arms div's preset and the held idle
-level's tracking for about 0.5 ms.
+level's tracking for about 0.5 ms. A change of range can set one reset by
+itself, with no event: in the mode-change testbench of the sign-off run a
+change from 40 to 8 MeV does so at tt, slow_cold and fast_hot. Such a reset
+must not be counted as an event.
 
 .. list-table:: Ranges (sign-off run, extracted core; tt / slow_cold / fast_hot)
    :header-rows: 1
@@ -432,11 +445,6 @@ level's tracking for about 0.5 ms.
      - 0.127 / 0.111 / 0.130
      - 0.084 / 0.071 / 0.088
      - 0.052 / 0.042 / 0.056
-   * - reset line residual (%)
-     - 0.057 / 0.072 / 0.095
-     - 0.222 / 0.023 / 0.029
-     - 0.007 / 0.015 / 0.024
-     - 0.037 / 0.025 / 0.027
    * - return undershoot (%)
      - 2.43 / 1.72 / 3.26
      - 2.10 / 1.49 / 2.80
@@ -458,7 +466,9 @@ level's tracking for about 0.5 ms.
      - 0.22%
      - 0.18%
 
-The rise in the 8 and 16 MeV ranges misses its 20 ns on the drawn core
+The reset line residuals of every range pass their 0.3% row in the sign-off
+run, but the testbench's 2 ns step does not resolve them, so they are not
+quoted. The rise in the 8 and 16 MeV ranges misses its 20 ns on the drawn core
 (design note 51). A change from 8 to 40 MeV at fast_hot gives a second short
 reset on the 48 MeV event 1 ms later (design note 50). Both are on the pending
 list.
@@ -476,13 +486,13 @@ is not part of ENC. It is printed beside it.
    * - Figure (ext, tt, noise testbench of the same run)
      - Value
    * - ENC of the channel
-     - 274.7 e-
+     - 287.3 e-
    * - detector shot noise, 3 nA, 1 us CR-RC
      - 186.0 e-
    * - total with the detector
-     - 331.7 e-
+     - 342.2 e-
    * - Mf's share
-     - 242.4 e-
+     - 242.5 e-
 
 The model draws its output noise from the .noise spectrum at out (1 Hz to
 100 MHz, 0.13 mV rms up to 50 MHz at tt) and each event's reset current from
@@ -502,7 +512,7 @@ same corner and sample and prints the model's figures. Every deck instantiates
 the channel's five blocks in the channel's own order, so a mismatch sample
 draws the same devices in each.
 
-.. list-table:: Parameters from the block simulations (ext)
+.. list-table:: Parameters from the block simulations (ext, sign-off run)
    :header-rows: 1
 
    * - Parameter
@@ -512,19 +522,19 @@ draws the same devices in each.
      - fast_hot
    * - charge gain at 1 MHz, as a capacitance
      - AC of the closed loop
-     - 1.030 pF
-     - 1.157 pF
-     - 0.995 pF
+     - 1.022 pF
+     - 1.174 pF
+     - 0.912 pF
    * - closed-loop bandwidth
      - AC of the closed loop
-     - 49.9 MHz
-     - 53.6 MHz
-     - 44.7 MHz
+     - 29.4 MHz
+     - 32.5 MHz
+     - 24.7 MHz
    * - slew rate of out
      - 25 MeV transient
-     - 71.2 V/us
-     - 65.0 V/us
-     - 76.5 V/us
+     - 50.7 V/us
+     - 46.9 V/us
+     - 54.0 V/us
    * - baseline of out
      - operating point of the channel
      - 2.346 V
@@ -532,9 +542,9 @@ draws the same devices in each.
      - 2.775 V
    * - lowest out while saturated
      - whole channel, 100 MeV
-     - 8 mV
-     - 1 mV
-     - 33 mV
+     - 27 mV
+     - 4 mV
+     - 75 mV
    * - sink current while draining
      - operating point of the sink
      - 1.1965 uA
@@ -543,13 +553,13 @@ draws the same devices in each.
    * - trigger, below the baseline
      - core's out driven by a slow fall, through the divider's own unit
      - 1.195 V
-     - 1.085 V
-     - 1.330 V
+     - 1.063 V
+     - 1.358 V
    * - release, below the baseline
      - detector driven by a slow climb
-     - 35.5 mV
-     - 30.4 mV
-     - 40.8 mV
+     - 23.9 mV
+     - 20.4 mV
+     - 29.1 mV
    * - release delay at the sink's ramp
      - detector driven by the ramp
      - 14.7 ns
@@ -557,9 +567,9 @@ draws the same devices in each.
      - 15.5 ns
    * - 100 MeV reset, model and transistors
      - whole channel
-     - 3.693, 3.695 us
-     - 3.996, 3.996 us
-     - 3.336, 3.341 us
+     - 3.699, 3.707 us
+     - 4.003, 4.009 us
+     - 3.343, 3.353 us
 
 .. list-table:: FWHM of the reset lines (model, 500 events each)
    :header-rows: 1
@@ -569,19 +579,19 @@ draws the same devices in each.
      - slow_cold
      - fast_hot
    * - 50 MeV
-     - 0.0171%
+     - 0.0172%
      - 0.0160%
-     - 0.0183%
+     - 0.0184%
    * - 100 MeV
      - 0.0130%
-     - 0.0121%
-     - 0.0140%
+     - 0.0122%
+     - 0.0141%
    * - 150 MeV
      - 0.0114%
      - 0.0108%
-     - 0.0121%
+     - 0.0122%
    * - 200 MeV
-     - 0.0103%
+     - 0.0104%
      - 0.0098%
      - 0.0110%
    * - 250 MeV
@@ -595,8 +605,7 @@ The trigger's level is measured with the core's out driven and the loop open,
 so div follows out through the divider's own unit in the core, and the model
 keeps it as a depth below the baseline of out. The model's own limits: the front edge is a one-pole loop at the simulated
 bandwidth, limited by the simulated slew rate; the ramp's Cf is taken from the
-small-signal charge gain, which reads 1.2% above the 1.018 pF that the reset
-bench finds from the ramp at tt; output noise during a reset is taken from the
+small-signal charge gain; output noise during a reset is taken from the
 idle spectrum; noise above 50 MHz is not aliased into the samples; and the
 trigger's walk with overdrive is not modelled (the trigger delay is taken at
 the slew rate).
@@ -605,7 +614,10 @@ Records
 -------
 
 The records below are too long for CI and are made by make targets; their
-results are committed under doc/records with the run that made them.
+results are committed under doc/records with the run that made them. Every
+record was made on the circuit before the capacitor array and was not rerun
+since, so its figures describe that circuit, not the one whose rows are given
+above.
 
 .. list-table::
    :header-rows: 1
@@ -698,7 +710,9 @@ Plots
 -----
 
 The plots are made by ``make plots`` (fagre/plots.py) from one ``signoff sim``
-of the tail, reset, noise and model testbenches at tt with the core extracted.
+of the tail, reset, noise and model testbenches at tt with the core extracted. The
+plots in this document, those of the Noise and Model sections included, were
+made on the circuit before the capacitor array and were not remade since.
 
 A linear pulse and its return (tail testbench, 5 and 25 MeV):
 
@@ -718,11 +732,13 @@ Layout and area
 
 The csa cell is drawn by layout/csa.py: the input device as interleaved
 fingers with dummies, the fold sink and load as common-centroid groups, Cf and
-Cboot as arrays of identical MIM units with dummy rings (the trigger divider's
-unit in the middle of Cf's row of five, on Cf's centroid), Mf beside its replica
-in the same orientation, and guard rings around the input device and Mf. It
-passes DRC in KLayout and Magic and LVS in netgen (signoff/csa.toml), and the
-planted missing via of the input node is caught by LVS.
+its banks with the trigger divider's units as a 7 by 7 array of identical MIM
+units inside a dummy ring (every bank's and the divider's centroid on the
+array's centre), the bank switches beside the array, Cboot as an array of MIM
+units with a dummy ring, Mf beside its replica in the same orientation, and
+guard rings around the input device and Mf. It passes DRC in KLayout and Magic
+and LVS in netgen (signoff/csa.toml), and the planted missing via of the input
+node is caught by LVS.
 
 .. list-table::
    :header-rows: 1
@@ -732,19 +748,19 @@ planted missing via of the input node is caught by LVS.
      - Source
    * - core area (csa.area_um2)
      - 165,466 um2
-     - extraction, signoff run of signoff/csa.toml
+     - extraction, sign-off run of signoff/csa.toml
    * - wiring on the input node
-     - 140.1 fF (limit 150 fF)
-     - ``signoff extract signoff/csa.toml csa``
+     - 142.3 fF (limit 150 fF)
+     - extracted netlist of the sign-off run
    * - wiring on div
-     - 7.5 fF
-     - ``signoff extract signoff/csa.toml csa``
+     - 16.2 fF
+     - extracted netlist of the sign-off run
    * - estimated channel area
-     - about 0.52 mm2
-     - ``python3 -m fagre.area 135716``
+     - about 0.58 mm2
+     - ``python3 -m fagre.area 165466``
 
 The channel's area is an estimate: the other blocks' device footprints scaled
-by the drawn core's own ratio of area to footprint (5.23). It is likely high
+by the drawn core's own ratio of area to footprint (5.21). It is likely high
 for the bias cell and the detector, whose area is mostly MIM capacitors, which
 can sit over other devices.
 
@@ -755,16 +771,20 @@ Verification
 
 CI runs the measurement and model tests, draws the core, and runs ``signoff
 run`` on signoff/csa.toml and signoff/fagre.toml. Every row is judged at tt,
-slow_cold and fast_hot on the extracted core, and each binding row's twin on
-10 mismatch samples at tt. Three circuit faults are planted as patches to a
-copy: the steering pair driven in the wrong phase and the sink's dump switch
-held on are caught by the channel testbench (function), and Mf left connected
-during a reset is caught by the reset line (design note 33), all three in the
-same run. The layout fault is caught by LVS.
+slow_cold and fast_hot on the extracted core, each binding row's twin on 10
+mismatch samples at tt, and the mode rows in their ranges. Four circuit faults
+are planted as patches to a copy: the steering pair driven in the wrong phase
+and the sink's dump switch held on are caught by the channel testbench
+(function), Mf left connected during a reset by the reset line (design note
+33), and bank b decoded from range0 is aimed at the 16 MeV range's reset line
+but its reruns on the drawn core give no value, so it is on the pending list.
+The layout fault is caught by LVS. In the sign-off run named above, csa gave
+SIGNOFF PASS and fagre SIGNOFF OPEN.
 
 Outside CI, the shortest testbenches were run at the crossings of the corners
-(design notes), the reset testbench once with a 2 pF detector at fast_hot
-(input peak 5.436 V, every reset complete, 250 MeV within 0.02% of 4 pF), the
-channel testbench at 0 and 10 nA of leakage (design note 40), and the records
-above. Not simulated: silicon's gate-oxide spread, which the kit's models hold
-fixed over the process corners; leakage other than 3 nA in the signoff run.
+on the circuit before the capacitor array (design notes), the reset testbench
+once with a 2 pF detector at fast_hot on that circuit (input peak 5.436 V,
+every reset complete, 250 MeV within 0.02% of 4 pF), the reset testbench at a
+0.5 ns step and the noise testbench on 10 mismatch samples at 3.0 V and 70 C
+(design note 52). Not simulated: silicon's gate-oxide spread, which the kit's
+models hold fixed over the process corners.

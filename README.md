@@ -1,6 +1,6 @@
 # FAGRE
 
-FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a MIM feedback capacitor of identical 40 fF units, so out falls by 1.1 V at full scale. The pins range[1:0] select a linear range of 8, 16, 25 or 40 MeV (codes 00 to 11, 25 MeV by default) by switching banks of units, and the fast reset reaches 250 MeV in every range. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts about 37 ns per MeV in every range.
+FAGRE is one channel of a charge-sensitive preamplifier for segmented silicon pad detectors, on SKY130 5 V devices at 3.3 V (3.0 to 3.6 V, -10 to 70 C). Positive detector charge is integrated on a MIM feedback capacitor of identical 40 fF units, so out falls by 1.1 V at full scale at tt (0.94 V at slow_cold and 1.25 V at fast_hot, with the MIM's spread). The pins range[1:0] select a linear range of 8, 16, 25 or 40 MeV (codes 00 to 11, 25 MeV by default) by switching banks of units, and the fast reset reaches 250 MeV in every range. A larger charge saturates the amplifier, and the saturation detector then switches a 1.2 uA sink onto the input and opens the continuous reset. The sink drains the excess at a constant rate, so the reset lasts about 37 ns per MeV in every range.
 
 ```
              +--------------------- Cf, 40 fF MIM units ---------------------+
@@ -18,31 +18,36 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from one `signoff run` of signoff/csa.toml and signoff/fagre.toml that `.ci/run` made on a clean clone of the revision that added design note 50 (both configurations' spec checks complete; the run was stopped during fagre's fault reruns, so its wall time is not a CI figure). A second `.ci/run` on a clean clone of revision b42fa7b (README and datasheet with these tables) took 2722 s on 8 cores shared with other simulations, over the 30 minute aim. It gave csa SIGNOFF PASS and the same fagre spec figures, with every row that failed on signoff/pending, but SIGNOFF FAIL for fagre on its faults: the Mf fault's patch no longer applied to the channel's new port list, and the range fault's reruns read no value. The next revision remakes the Mf patch and lists the range fault on signoff/pending; only `signoff run --only faults` was rerun for it, and the whole of CI was not. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). FWHM and agreement come from the model, whose parameters come from block simulations in the same run; every other row comes from the transistors.
+The figures below come from the `.ci/run` on a clean clone of revision 74c8a4e with an empty HOME, which took 2299 s on 8 cores, over the 30 minute aim. It gave csa SIGNOFF PASS and fagre SIGNOFF OPEN, with every row that failed on signoff/pending. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). FWHM and agreement come from the model, whose parameters come from block simulations in the same run; every other row comes from the transistors.
 
 ### 25 MeV range (locked rows)
 
 | Row | Limit | tt | slow_cold | fast_hot | 10 samples at tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | ENC, 4 pF, 1 us CR-RC | 300 e- | 287.3 e- | 288.1 e- | 292.0 e- | 282.5 to 293.1 e- | met |
+| ENC at 3.0 V and 70 C (tt, ss, ff devices) | 300 e- | 301.5 e- | 301.3 e- | 303.4 e- | | missed (pending) |
 | ENC stretch | 250 e- | 287.3 e- | 288.1 e- | 292.0 e- | | missed (stretch) |
 | rise time, 5 MeV, 4 pF | 20 ns | 13.34 ns | 12.32 ns | 15.05 ns | 12.98 to 13.71 ns | met |
 | overshoot, 2 to 10 pF (worst) | 10% | 0.36% | 0.54% | 0.24% | 0.12 to 0.50% | met |
 | INL, 0.5 to 25 MeV | 0.3% | 0.084% | 0.071% | 0.088% | 0.080 to 0.088% | met |
-| reset line residual, 30 to 250 MeV | 0.3% | 0.007% | 0.015% | 0.024% | 0.003 to 0.055% | met |
+| reset line residual, 30 to 250 MeV | 0.3% | see below | see below | see below | | met |
 | power, tt 3.3 V | 6 mW | 2.33 mW | | | 2.26 to 2.36 mW | met |
 | reset ns per MeV, tt | 35.1 to 38.7 | 37.11 | | | 37.00 to 37.20 | met |
 | channel errors | 0 | 0 | 0 | 0 | 0 in every sample | met |
-| sink loop overshoot | 10% | 0.003% | 0.002% | 0.004% | under 0.003% | met |
+| sink loop overshoot | 10% | 0.003% | 0.002% | 0.004% | 0.002 to 0.003% | met |
 | detector loop overshoot | 10% | 3.72% | 2.44% | 5.12% | 3.51 to 3.89% | met |
 | return undershoot | 10% | 2.28% | 1.69% | 2.85% | 1.65 to 2.66% | met |
-| start-up settling | 500 us | 138 us | 153 us | 351 us | 132 to 319 us | met |
+| start-up settling | 500 us | 138 us | 152 us | 351 us | 132 to 319 us | met |
 | recovery after 250 MeV (stretch) | 16 us | 8.4 us | 9.1 us | 7.6 us | | met |
 | FWHM of the reset lines, 50 to 250 MeV (model) | 0.1% | 0.0172% | 0.0160% | 0.0184% | 0.0169 to 0.0187% | met |
 | model against transistors, 100 MeV | 1.5% | 0.22% | 0.17% | 0.31% | 0.21 to 0.23% | met |
 | channel errors at 0 and 10 nA of leakage | 0 | 0, 0 | 0, 0 | 1, 0 | | missed at fast_hot, 0 nA (pending) |
-| 30 MeV 10.2 us after a 250 MeV release, against a lone one | 0.3% | -0.01% | +0.17% | -0.23% | | met |
-| trigger, share of the range (detector bench figure, not a row in this range) | 1.06 to 1.14 | 1.095 (27.36 MeV) | 1.122 (28.05 MeV) | 1.076 (26.90 MeV) | | within the plan's 26.5 to 28.5 MeV |
+| 30 MeV 10.2 us after a 250 MeV release, against a lone one | 0.3% | see below | see below | see below | | met at the 2 ns step; missed at fast_hot at 0.5 ns (design note 52) |
+| trigger, share of the range (detector testbench figure, not a row in this range) | 1.06 to 1.14 | 1.095 (27.36 MeV) | 1.122 (28.05 MeV) | 1.076 (26.90 MeV) | | within the plan's 26.5 to 28.5 MeV |
+
+The reset testbench steps by 2 ns, which does not resolve the release edge: the edge moves by several ns between runs of the same circuit, about 0.4% of a 30 MeV reset. Its line residuals and the late 30 MeV event's deviation are therefore not quoted; the residual row passes in the sign-off run, and so does the late event's row. At a 0.5 ns step (reset testbench, extracted core, scratch run outside CI) the residuals are 0.116, 0.123 and 0.181% at tt, slow_cold and fast_hot, and the late 30 MeV event reads +0.02, +0.16 and -0.51%, so that row is missed at fast_hot (design note 52).
+
+Full scale is about 1.1 V at out at tt. The linearity testbench's gain gives 1.08 V for 25 MeV at tt, 0.94 V at slow_cold and 1.25 V at fast_hot, where the MIM capacitance is high and low, and the spread is the same in every range.
 
 ### 8, 16 and 40 MeV ranges (the project's own rows, extracted core)
 
@@ -52,7 +57,7 @@ The figures below come from one `signoff run` of signoff/csa.toml and signoff/fa
 | rise, 20% of the range, 4 pF | 20 ns | 25.96 / 22.56 / 30.61 ns | 17.81 / 16.08 / 20.45 ns | 11.85 / 11.29 / 12.92 ns | missed in 8 and 16 MeV (pending) |
 | overshoot, 2 to 10 pF (worst) | 10% | 0.76 / 1.18 / 0.49% | 0.47 / 0.67 / 0.31% | 1.27 / 1.24 / 1.08% | met |
 | INL, 2% of the range to the range | 0.3% | 0.240 / 0.215 / 0.228% | 0.127 / 0.111 / 0.130% | 0.052 / 0.042 / 0.056% | met |
-| reset line residual, the range's five energies | 0.3% | 0.057 / 0.072 / 0.095% | 0.222 / 0.023 / 0.029% | 0.037 / 0.025 / 0.027% | met |
+| reset line residual, the range's five energies | 0.3% | not resolved | not resolved | not resolved | met |
 | channel errors | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | met |
 | return undershoot | 10% | 2.43 / 1.72 / 3.26% | 2.10 / 1.49 / 2.80% | 2.57 / 1.98 / 3.10% | met |
 | trigger, share of the range | 1.06 to 1.14 | 1.127 / 1.135 / 1.138 | 1.105 / 1.127 / 1.096 | 1.086 / 1.118 / 1.061 | met |
@@ -62,12 +67,15 @@ The figures below come from one `signoff run` of signoff/csa.toml and signoff/fa
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
 | range change 8 to 40 and 40 to 8 MeV: errors | 0 | 0 | 0 | 1 | missed at fast_hot (pending) |
+| resets set by the change itself, 8 to 40 / 40 to 8 MeV | at most 1 | 0 / 1 | 0 / 1 | 0 / 1 | |
 
-The three rows still missed are on signoff/pending with their figures: the rise in the 8 and 16 MeV ranges on the drawn core (design note 51), the channel at no leakage at fast_hot (1.08% against 1%, design note 47), and a second short reset after a change from 8 to 40 MeV at fast_hot (design note 50). Negative input charge is not built and is on the list too.
+A change of range can set one reset by itself, with no event: a change from 40 to 8 MeV does at every corner. A user who counts resets must not count that one as an event.
+
+The rows still missed are on signoff/pending with their figures: ENC at 3.0 V and 70 C (design note 52), the rise in the 8 and 16 MeV ranges on the drawn core (design note 51), the channel at no leakage at fast_hot (1.08% against 1%, design note 47), and a second short reset after a change from 8 to 40 MeV at fast_hot (design note 50). Negative input charge is not built and is on the list too.
 
 The core's own configuration (signoff/csa.toml) signs off the drawn csa cell alone: DRC in KLayout and Magic, LVS in netgen, extraction, and the ENC row on the extracted core (287.3 to 292.0 e-), with the layout fault (a missing via of the input node) caught by LVS; it gave SIGNOFF PASS in the same run. Its area (csa.area_um2) is 165,466 um2. The extracted netlist holds 142.3 fF of wiring on the input node (at most 150 fF), 16.2 fF on div, 71.1 fF on mf_gate and 480 fF on amp_out. Every bank's and the divider's centroid lies on the array's centre.
 
-Outside CI (scratch runs on the schematic unless named): the bank switches' time constants with their banks, at most 0.081 ns at slow_cold (design note 44); the closed-loop bandwidth of every range within 30% of the 25 MeV range's on the schematic (design note 45); start-up, tail and the linearity benches of the first array at the three corners. The crossings, the mismatch records and the model's records were not rerun with the array.
+Outside CI (scratch runs on the schematic unless named): the bank switches' time constants with their banks, at most 0.081 ns at slow_cold (design note 44); the closed-loop bandwidth of every range within 30% of the 25 MeV range's on the schematic (design note 45); start-up, tail and the linearity benches of the first array at the three corners; the reset testbench at a 0.5 ns step and the noise testbench on 10 mismatch samples at 3.0 V and 70 C, on the extracted core (design note 52). The crossings, the mismatch records and the model's records were not rerun with the array.
 
 ## Ports
 
@@ -75,11 +83,11 @@ Outside CI (scratch runs on the schematic unless named): the bank switches' time
 | --- | --- | --- |
 | vdd, vss | supply | 3.0 to 3.6 V |
 | in | analog inout | detector pad, positive charge |
-| out | analog output | follower output, 2 pF ADC input; falls by 1.1 V at full scale |
+| out | analog output | follower output, 2 pF ADC input; falls by 1.1 V at full scale at tt (0.94 V at slow_cold, 1.25 V at fast_hot) |
 | reset | digital output | high while the sink drains the input |
 | ibias | current input | 10 uA sunk from the bench |
 | vref | voltage input | 0.6 V reset reference |
-| range[1:0] (range1, range0) | static digital input | 00: 8 MeV, 01: 16 MeV, 10: 25 MeV, 11: 40 MeV; change only while idle |
+| range[1:0] (range1, range0) | static digital input | 00: 8 MeV, 01: 16 MeV, 10: 25 MeV, 11: 40 MeV; change only while idle; a change can set one reset by itself |
 
 ## Use
 
