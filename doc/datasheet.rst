@@ -388,9 +388,10 @@ oxide spread (a few percent) is not simulated. It moves the trigger by about
 event is not quoted, because the 2 ns step does not resolve it either; at a
 0.5 ns step it reads +0.02, +0.16 and -0.51% at tt, slow_cold and fast_hot
 (scratch run, extracted core), so the 0.3% row is missed at fast_hot although
-the sign-off run passes it (design note 52). Without leakage the channel counts one error at fast_hot, where the 5 MeV events read 1.08% apart against 1% (pending, design note 47). The ENC stretch row is
-missed because Mf, which carries the 3 nA leakage in weak inversion, adds
-242.5 e- on its own at tt.
+the sign-off run passes it (design note 52). Without leakage the channel
+counts one error at fast_hot, where the 5 MeV events read 1.08% apart against
+1% (pending, design note 47). The ENC stretch row is missed because Mf, which
+carries the 3 nA leakage in weak inversion, adds 242.5 e- on its own at tt.
 
 Ranges
 ------
