@@ -404,9 +404,9 @@ Review of the signed-off channel and of the modes plan
 
 The signed-off channel was reviewed from a sign-off run (findings 34 and 35),
 and the plan of its modes by hand calculation (findings 36 to 40). Finding 41
-came from the noise testbench run at 3.0 V and 70 C. Findings 36
-and 38 to 40 belong to negative input charge, which is not built yet and is on
-the pending list; they are kept here with the fix the plan carries.
+came from the noise testbench run at 3.0 V and 70 C. Findings 36 and 38 to 40
+belong to negative input charge, which is not built yet and is on the pending
+list; they are kept here with the fix the plan carries.
 
 .. list-table::
    :header-rows: 1
