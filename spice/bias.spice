@@ -15,9 +15,14 @@ xb7 load_raw ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=4 ad=5.8 as=
 xb8 load_raw load_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=46.4 as=46.4 pd=336 ps=336
 
 * The mirrors of the load and the fold sink multiply their reference noise by the
-* mirror ratio. Their gates are filtered at 4 kHz, below the 1 us shaper's band.
+* mirror ratio, so their gates are filtered below the 1 us shaper's band. Above the pole
+* a line's noise falls only as 1/f and its share falls with R times C squared, so the
+* capacitors are larger than the pole alone needs.
+* A saturating event kicks pbias and ncas by tens of mV through the load's and the
+* cascode's gate capacitance. What a line relaxes during the reset returns as an offset
+* of in after the release, and the large capacitors keep that to about 1 mV.
 xrf1 load_raw pbias vss sky130_fd_pr__res_high_po w=0.35 l=2150
-xcf1 vdd pbias sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ with the load's 10 pf of gate, the same 4 khz
+xcf1 vdd pbias sky130_fd_pr__cap_mim_m3_1 w=99 l=99 $ 30 pf with the load's gate, 2.7 khz
 
 * fold sink bias, 10 uA into a 1/25 replica of the degenerated sink
 xb11 nsink_raw pbias_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=84 ps=84
@@ -30,7 +35,7 @@ xcf2 nsink vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xb9 ncas_raw pbias_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xb10 ncas_raw ncas_raw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xrf3 ncas_raw ncas vss sky130_fd_pr__res_high_po w=0.35 l=2150
-xcf3 ncas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf3 ncas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pf, 4 khz
 
 * wire loads
 cw_pbias_raw pbias_raw vss 10f

@@ -121,7 +121,7 @@ xrf2 tf1 vtrig vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xcf vtrig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the reference against the pair's kick
 
 * divided node, one MIM unit in the core from out onto a MOS gate
-xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18.3 l=20 nf=1 ad=5.31 as=5.31 pd=37.18 ps=37.18 $ strong inversion at 1.2 to 1.5 v, flat over the corners
+xmc vss div vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18.8 l=20 nf=1 ad=5.45 as=5.45 pd=38.18 ps=38.18 $ strong inversion at 1.2 to 1.5 v, flat over the corners
 
 * restore from level, 3 to 6 ms
 * The wells sit on level, so the only junction on div idles at zero bias and no leakage
@@ -394,28 +394,27 @@ xmt4g t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 xmt4h t4 nt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 ua copy
 
 * release comparator, out against idle with a built-in offset
-* The idle side is the narrower, so the pair balances with out about 21 mv below idle. The
+* The idle side is the narrower, so the pair balances with out about 18 mv below idle. The
 * offset grows with temperature, and the ramp's overshoot past it grows from slow_cold to
 * fast_hot, so out lands within a few mv of one level at every corner. With a resistor
 * offset out landed 8 mv low at slow_cold and 1 mv low at fast_hot.
+* Mf alone returns out from where it lands, over 10 to 15 us, and what is left adds to the
+* next event's charge, so the offset lands out only a few mv below idle.
 * The first stage loads are poly to a common node, so no load threshold adds to the release spread.
 xmi4a n4a out t4 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large pair, out side
-xmi4b n4b idle s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=29 l=2 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ idle side, the ratio sets the offset
+xmi4b n4b idle s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ idle side, the ratio sets the offset
 * The sink's ramp at out runs at 1.2 uA over Cf, three times as fast in the 8 MeV range,
 * where the same delay left out 40 mV beyond idle at fast_hot and the channel read its
 * 1.6 MeV events 1.4% apart. In the 8 and 16 MeV ranges resistors in the idle side's source
-* move the release about 40 and 16 mV further inside, so the charge past the release is
+* move the release about 45 and 22 mV further inside, so the charge past the release is
 * about the same share of every range.
-xra161 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ ten units, 16 mv at 8 ua, below 25 mev
+xra161 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ seven units, 22 mv at 8 ua, below 25 mev
 xra162 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra163 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra164 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra165 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra166 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra167 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra168 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra169 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
-xra1610 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra81 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ seven units, 23 mv more, 8 mev only
 xra82 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
 xra83 ra_mid t4 vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
