@@ -360,7 +360,7 @@ unless a design note is named.
        is 3.0 to 5.7 ms. A 30 MeV event 10.2 us after the 250 MeV release
        resets at every corner; it lasts 0.62 to 0.75% longer than a lone one,
        against 0.3%, because out is still 8 to 9 mV below its baseline then
-       (design note 40). That excess stays open on the pending list.
+       (design note 40). Finding 34 removes that excess.
      - reset ``after_250_deviation_pct`` and ``reset_missing_count``; detector
        ``restore_ms``
    * - 30
@@ -383,11 +383,9 @@ unless a design note is named.
      - The release reads a replica of the baseline at 3 nA, so at low leakage
        it sits up to Mf's drop plus 36 mV below the real baseline.
      - risks function at low leakage
-     - Not repaired. At 10 nA and at 0 nA the channel counts no error at tt and
-       slow_cold; at 0 nA and fast_hot it counts 2 (5 MeV amplitudes 6.3%
-       apart), with the earlier detector as well (design note 40). It stays
-       open on the pending list until the release follows out's real idle
-       level.
+     - Repaired by finding 34, whose release follows out's real idle level.
+       With the replica the channel counted 2 errors at 0 nA and fast_hot (5
+       MeV amplitudes 6.3% apart, design note 40).
      - channel testbench at 0 and 10 nA (design note 40)
    * - 33
      - The ENC split of the revised plan did not add up, and a larger drop took
@@ -424,10 +422,9 @@ list; they are kept here with the fix the plan carries.
        0.93% long.
      - breaks function at no leakage and the late 30 MeV event
      - The release compares out with a held copy of out's own idle level, about
-       21 mV inside it in the 25 and 40 MeV ranges (design note 47). The late
-       event now lies within 0.3% at every corner. At no leakage and fast_hot
-       the channel reads 1.08% (one error, against 1%), which stays on the
-       pending list.
+       18 mV inside it in the 25 and 40 MeV ranges (design notes 47 and 53).
+       The late event now lies within 0.3% at every corner, and the channel at
+       no leakage counts no error.
      - reset ``after_250_deviation_pct`` (row after_250); channel at 0 and 10
        nA (row function_leakage)
    * - 35
@@ -479,5 +476,7 @@ list; they are kept here with the fix the plan carries.
      - ENC reads 301 to 303 e- at 3.0 V and 70 C, because Mf's drop falls with
        the supply.
      - blocks enc
-     - Not fixed: three attempts each broke another row (design note 52).
-     - pending (row enc_hot_low_supply)
+     - Larger filter capacitors on pbias and ncas, with the release offset and
+       the trigger divider set again for the lines' smaller kick (design notes
+       52 and 53).
+     - noise testbench (row enc_hot_low_supply)
