@@ -169,7 +169,7 @@ Each figure names its source: ext (the csa cell extracted from its layout, the
 other blocks as schematics), model (the Python model with its parameters from
 block simulations at the same corner and sample) or sch (all schematic). Every
 row comes from the ``signoff run`` of signoff/fagre.toml that ``.ci/run`` made
-on a clean clone of revision abd4c4b (2839 s on 8 cores; csa SIGNOFF PASS,
+on a clean clone of revision 83b9580 (2207 s on 8 cores; csa SIGNOFF PASS,
 fagre SIGNOFF OPEN with every failure on the pending list). The model's
 parameters and per-line figures below come from the model testbench's output
 in the same run. The samples column gives the range over the 10 mismatch

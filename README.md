@@ -18,7 +18,7 @@ The core amplifier with its feedback network (cell csa) is drawn by layout/csa.p
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of revision abd4c4b with an empty HOME, which took 2839 s on 8 cores, over the 30 minute aim. It gave csa SIGNOFF PASS and fagre SIGNOFF OPEN, with every row that failed on signoff/pending. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). FWHM and agreement come from the model, whose parameters come from block simulations in the same run; every other row comes from the transistors.
+The figures below come from the `.ci/run` on a clean clone of revision 83b9580 with an empty HOME, which took 2207 s on 8 cores, over the 30 minute aim. It gave csa SIGNOFF PASS and fagre SIGNOFF OPEN, with every row that failed on signoff/pending. The csa cell is extracted from its layout (Magic, capacitance only) and every other cell is a schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, res and cap high), fast_hot (ff, 3.6 V, 70 C, res and cap low). FWHM and agreement come from the model, whose parameters come from block simulations in the same run; every other row comes from the transistors.
 
 ### 25 MeV range (locked rows)
 
