@@ -423,8 +423,9 @@ list; they are kept here with the fix the plan carries.
      - breaks function at no leakage and the late 30 MeV event
      - The release compares out with a held copy of out's own idle level, about
        18 mV inside it in the 25 and 40 MeV ranges (design notes 47 and 53).
-       The late event now lies within 0.3% at every corner, and the channel at
-       no leakage counts no error.
+       The late event lies within 0.3% at every corner at the reset
+       testbench's 2 ns step (-0.30% at fast_hot at 0.5 ns, design note 53),
+       and the channel at no leakage counts no error.
      - reset ``after_250_deviation_pct`` (row after_250); channel at 0 and 10
        nA (row function_leakage)
    * - 35

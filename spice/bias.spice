@@ -20,7 +20,7 @@ xb8 load_raw load_raw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=46.
 * capacitors are larger than the pole alone needs.
 * A saturating event kicks pbias and ncas by tens of mV through the load's and the
 * cascode's gate capacitance. What a line relaxes during the reset returns as an offset
-* of in after the release, and the large capacitors keep that to about 1 mV.
+* of in after the release, and the large capacitors keep that to 1 to 2 mV.
 xrf1 load_raw pbias vss sky130_fd_pr__res_high_po w=0.35 l=2150
 xcf1 vdd pbias sky130_fd_pr__cap_mim_m3_1 w=99 l=99 $ 30 pf with the load's gate, 2.7 khz
 

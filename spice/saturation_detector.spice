@@ -406,7 +406,7 @@ xmi4b n4b idle s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=1 ad=9.28 as=9.28
 * The sink's ramp at out runs at 1.2 uA over Cf, three times as fast in the 8 MeV range,
 * where the same delay left out 40 mV beyond idle at fast_hot and the channel read its
 * 1.6 MeV events 1.4% apart. In the 8 and 16 MeV ranges resistors in the idle side's source
-* move the release about 45 and 22 mV further inside, so the charge past the release is
+* move the release about 55 and 28 mV further inside, so the charge past the release is
 * about the same share of every range.
 xra161 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ seven units, 22 mv at 8 ua, below 25 mev
 xra162 s4 ra_mid vss sky130_fd_pr__res_high_po w=1 l=60 $ unit
